@@ -1,0 +1,44 @@
+# vioshift
+
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all build operation sim tools-test test signoff clean
+
+all: build
+
+include mk/logic.mk
+
+# Build every view from source
+build: logic
+
+# Run the main function at the typical corner
+operation: build
+	signoff sim signoff/vioshift.toml operation --corner tt
+
+# Run one bench at one corner, for example make sim BENCH=delay CORNER=ss_cold
+sim: build
+	signoff sim signoff/vioshift.toml $(BENCH) --corner $(CORNER)
+
+# Test the measurement scripts
+tools-test:
+	@mkdir -p build; set -e; for file in tests/tools/*.test; do \
+	    echo "tools-test: $$file"; \
+	    tclsh $$file | tee build/tools-test.log; \
+	    grep -q 'Failed	0$$' build/tools-test.log; \
+	done
+
+# Sign off every configuration
+signoff: build
+	@set -e; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; \
+	    signoff run $$config; \
+	done
+
+test: build tools-test logic-test signoff
+	@echo "Pending items:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

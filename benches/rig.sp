@@ -1,0 +1,26 @@
+* Common bench rig
+
+* Logic supply
+vvdd vdd 0 {vdd}
+
+* Bench logic supply
+* Kept apart from VDD, so the controller and tester cells stay out of the
+* supply figures.
+vvtb vtb 0 {vdd}
+
+* Switch node
+rvs vs_src vs 1
+
+* Controller outputs
+xdhin hin_src 0 0 vtb vtb hin sky130_fd_sc_hd__buf_2
+xdlin lin_src 0 0 vtb vtb lin sky130_fd_sc_hd__buf_2
+xdtest test_src 0 0 vtb vtb test sky130_fd_sc_hd__buf_2
+
+* Device under test
+xdut hin lin ho lo vb vs vcc vdd 0 test tpulse tcode3 tcode2 tcode1 tcode0
++ trim3 trim2 trim1 trim0 sign vioshift
+
+* Gate loads
+cho ho vs 1p
+clo lo 0 1p
+xsign sign 0 0 vtb vtb sign_load sky130_fd_sc_hd__inv_1

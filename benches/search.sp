@@ -1,0 +1,97 @@
+Skew at every code and the test-mode search
+.include ../circuits/blocks.sp
+.include ../circuits/vioshift.sp
+.include rig.sp
+.include supplies.sp
+.include tester.sp
+.param vdd=1.8 vdrv=3.3
+
+* Code sweep
+* TRIM steps through codes 0 to 15 every 40 ns, and HIN and LIN rise together
+* 10 ns after each step and fall 15 ns later.
+xdtrim3 trim3_src 0 0 vtb vtb trim3 sky130_fd_sc_hd__buf_2
+xdtrim2 trim2_src 0 0 vtb vtb trim2 sky130_fd_sc_hd__buf_2
+xdtrim1 trim1_src 0 0 vtb vtb trim1 sky130_fd_sc_hd__buf_2
+xdtrim0 trim0_src 0 0 vtb vtb trim0 sky130_fd_sc_hd__buf_2
+vtrim0 trim0_src 0 pulse(0 {vdd} 60n 0.1n 0.1n 39.9n 80n)
+vtrim1 trim1_src 0 pulse(0 {vdd} 100n 0.1n 0.1n 79.9n 160n)
+vtrim2 trim2_src 0 pulse(0 {vdd} 180n 0.1n 0.1n 159.9n 320n)
+vtrim3 trim3_src 0 pulse(0 {vdd} 340n 0.1n 0.1n 319.9n 640n)
+vhin hin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 15n 40n 16)
+vlin lin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 15n 40n 16)
+
+* Tester sequence
+* Reset, enter test mode after the sweep and start the search.
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vtest test_src 0 pwl(0 0 680n 0 680.1n {vdd})
+vstart start_src 0 pwl(0 0 700n 0 700.1n {vdd})
+vvs vs_src 0 0
+
+.tran 10p 1050n
+.save v(ho) v(lo) v(vs) v(tcode3) v(tcode2) v(tcode1) v(tcode0) v(tpulse) v(done) v(sign)
+
+* Sweep skews
+.meas tran ho1 when v(ho)={vdrv/2} rise=1
+.meas tran lo1 when v(lo)={vdrv/2} rise=1
+.meas tran skew_code0_ns param='(lo1-ho1)*1e9'
+.meas tran ho2 when v(ho)={vdrv/2} rise=2
+.meas tran lo2 when v(lo)={vdrv/2} rise=2
+.meas tran skew_code1_ns param='(lo2-ho2)*1e9'
+.meas tran ho3 when v(ho)={vdrv/2} rise=3
+.meas tran lo3 when v(lo)={vdrv/2} rise=3
+.meas tran skew_code2_ns param='(lo3-ho3)*1e9'
+.meas tran ho4 when v(ho)={vdrv/2} rise=4
+.meas tran lo4 when v(lo)={vdrv/2} rise=4
+.meas tran skew_code3_ns param='(lo4-ho4)*1e9'
+.meas tran ho5 when v(ho)={vdrv/2} rise=5
+.meas tran lo5 when v(lo)={vdrv/2} rise=5
+.meas tran skew_code4_ns param='(lo5-ho5)*1e9'
+.meas tran ho6 when v(ho)={vdrv/2} rise=6
+.meas tran lo6 when v(lo)={vdrv/2} rise=6
+.meas tran skew_code5_ns param='(lo6-ho6)*1e9'
+.meas tran ho7 when v(ho)={vdrv/2} rise=7
+.meas tran lo7 when v(lo)={vdrv/2} rise=7
+.meas tran skew_code6_ns param='(lo7-ho7)*1e9'
+.meas tran ho8 when v(ho)={vdrv/2} rise=8
+.meas tran lo8 when v(lo)={vdrv/2} rise=8
+.meas tran skew_code7_ns param='(lo8-ho8)*1e9'
+.meas tran ho9 when v(ho)={vdrv/2} rise=9
+.meas tran lo9 when v(lo)={vdrv/2} rise=9
+.meas tran skew_code8_ns param='(lo9-ho9)*1e9'
+.meas tran ho10 when v(ho)={vdrv/2} rise=10
+.meas tran lo10 when v(lo)={vdrv/2} rise=10
+.meas tran skew_code9_ns param='(lo10-ho10)*1e9'
+.meas tran ho11 when v(ho)={vdrv/2} rise=11
+.meas tran lo11 when v(lo)={vdrv/2} rise=11
+.meas tran skew_code10_ns param='(lo11-ho11)*1e9'
+.meas tran ho12 when v(ho)={vdrv/2} rise=12
+.meas tran lo12 when v(lo)={vdrv/2} rise=12
+.meas tran skew_code11_ns param='(lo12-ho12)*1e9'
+.meas tran ho13 when v(ho)={vdrv/2} rise=13
+.meas tran lo13 when v(lo)={vdrv/2} rise=13
+.meas tran skew_code12_ns param='(lo13-ho13)*1e9'
+.meas tran ho14 when v(ho)={vdrv/2} rise=14
+.meas tran lo14 when v(lo)={vdrv/2} rise=14
+.meas tran skew_code13_ns param='(lo14-ho14)*1e9'
+.meas tran ho15 when v(ho)={vdrv/2} rise=15
+.meas tran lo15 when v(lo)={vdrv/2} rise=15
+.meas tran skew_code14_ns param='(lo15-ho15)*1e9'
+.meas tran ho16 when v(ho)={vdrv/2} rise=16
+.meas tran lo16 when v(lo)={vdrv/2} rise=16
+.meas tran skew_code15_ns param='(lo16-ho16)*1e9'
+
+* Found code
+.meas tran tcode3_v find v(tcode3) at=1040n
+.meas tran tcode2_v find v(tcode2) at=1040n
+.meas tran tcode1_v find v(tcode1) at=1040n
+.meas tran tcode0_v find v(tcode0) at=1040n
+.meas tran done_v find v(done) at=1040n
+.meas tran code_found param='8*(tcode3_v>vdd/2 ? 1 : 0) + 4*(tcode2_v>vdd/2 ? 1 : 0) + 2*(tcode1_v>vdd/2 ? 1 : 0) + (tcode0_v>vdd/2 ? 1 : 0)'
+.meas tran search_done param='done_v>vdd/2 ? 1 : 0'
+
+.control
+set num_threads=1
+run
+quit
+.endc
+.end

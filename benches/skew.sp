@@ -1,0 +1,42 @@
+Skew after the test-mode search
+.include ../circuits/blocks.sp
+.include ../circuits/vioshift.sp
+.include rig.sp
+.include supplies.sp
+.include tester.sp
+.include fuses.sp
+.param vdd=1.8 vdrv=3.3 tcode_at=395n
+
+* Tester sequence
+* Reset, enter test mode, start the search, leave test mode once it is done,
+* then switch HIN and LIN together with the fused code.
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vtest test_src 0 pwl(0 0 10n 0 10.1n {vdd} 380n {vdd} 380.1n 0)
+vstart start_src 0 pwl(0 0 30n 0 30.1n {vdd})
+vhin hin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
+vlin lin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
+vvs vs_src 0 0
+
+.tran 10p 432n
+.save v(ho) v(lo) v(vs) v(tpulse) v(done) v(sign)
+
+* Measure
+* The first TPULSE runs at the mid-scale code, so it gives the untrimmed skew.
+.meas tran ho_r1 when v(ho)={vdrv/2} rise=1
+.meas tran lo_r1 when v(lo)={vdrv/2} rise=1
+.meas tran ho_r5 when v(ho)={vdrv/2} rise=5
+.meas tran lo_r5 when v(lo)={vdrv/2} rise=5
+.meas tran ho_f5 when v(ho)={vdrv/2} fall=5
+.meas tran lo_f5 when v(lo)={vdrv/2} fall=5
+.meas tran skew_untrimmed_ns param='abs(lo_r1-ho_r1)*1e9'
+.meas tran skew_rise_ns param='abs(lo_r5-ho_r5)*1e9'
+.meas tran skew_fall_ns param='abs(lo_f5-ho_f5)*1e9'
+.meas tran skew_signed_untrimmed_ns param='(lo_r1-ho_r1)*1e9'
+.include code.sp
+
+.control
+set num_threads=1
+run
+quit
+.endc
+.end

@@ -1,0 +1,13 @@
+* Driver supplies held at vdrv
+
+* Low-side driver supply
+vvcc vcc_src 0 {vdrv}
+rvcc vcc_src vcc 0.5
+cvcc vcc 0 100n  $ board decoupling
+
+* Bootstrap supply
+* The source rides VS and charges the bootstrap capacitor through the
+* bootstrap path resistance, so VB follows VS through the capacitor alone.
+vboot vb_src vs {vdrv}
+rboot vb_src vb 1
+cboot vb vs 100n
