@@ -9,6 +9,7 @@ CORNER ?= tt
 all: build
 
 include mk/logic.mk
+include mk/flow.mk
 
 # Build every view from source
 build: logic

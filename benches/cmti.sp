@@ -19,6 +19,6 @@ vvs vs_src 0 pwl(0 0
 + 75n 0 {75n+ramp} 5 {77n+ramp} 5 {77n+2*ramp} 0
 + 90n 0 {90n+ramp} 5 {110n+ramp} 5 {110n+2*ramp} 0)
 
-.tran 10p 145n
+.tran 100p 145n
 .include wave.sp
 .end

@@ -13,7 +13,7 @@ vlin lin_src 0 0
 vtest test_src 0 0
 vvs vs_src 0 pwl(0 0 45n 0 45.5n 5)
 
-.tran 10p 100n
+.tran 100p 100n
 
 * Measure
 .meas tran rise_low trig v(hin) val={vdd/2} rise=1 targ par('v(ho)-v(vs)') val={vdrv/2} rise=1

@@ -36,6 +36,6 @@ vvs vs_src 0 pwl(0 0
 + 230n 0 {230n+ramp} 5 240n 5 {240n+ramp} 0
 + 250n 0 {250n+ramp} 5 260n 5 {260n+ramp} 0)
 
-.tran 10p 290n
+.tran 100p 290n
 .include wave.sp
 .end

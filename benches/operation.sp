@@ -43,7 +43,7 @@ vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 vtest test_src 0 pwl(0 0 320n 0 320.1n {vdd} 680n {vdd} 680.1n 0)
 vstart start_src 0 pwl(0 0 340n 0 340.1n {vdd})
 
-.tran 10p 860n
+.tran 100p 860n
 
 * Found code
 .param tcode_at=690n

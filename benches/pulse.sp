@@ -13,6 +13,6 @@ vlin lin_src 0 pwl(0 0 30n 0 30.1n {vdd} 40.1n {vdd} 40.2n 0)
 vtest test_src 0 0
 vvs vs_src 0 0
 
-.tran 10p 50n
+.tran 100p 50n
 .include wave.sp
 .end

@@ -1,5 +1,8 @@
 * Common bench rig
 
+* Tight truncation error, so delays hold at a 100 ps step limit
+.options trtol=1
+
 * Logic supply
 vvdd vdd 0 {vdd}
 

@@ -17,7 +17,7 @@ vhin hin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
 vlin lin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
 vvs vs_src 0 0
 
-.tran 10p 432n
+.tran 300p 432n
 .save v(ho) v(lo) v(vs) v(tpulse) v(done) v(sign)
 
 * Measure

@@ -11,3 +11,10 @@ cvcc vcc 0 100n  $ board decoupling
 vboot vb_src vs {vdrv}
 rboot vb_src vb 1
 cboot vb vs 100n
+
+* Latch state after power-on reset
+* Decks that start powered begin from the state that the power-on reset
+* leaves, because the operating point alone can settle either way. The
+* startup and operation benches ramp the supplies and show the reset itself.
+.ic v(xdut.xhls.xsr.q)=0 v(xdut.xhls.xsr.qb)={vdrv}
+.ic v(xdut.xlls.xsr.q)=0 v(xdut.xlls.xsr.qb)={vdrv}

@@ -1,0 +1,28 @@
+* Capacitive level-shifter core
+.subckt ls_core in out vdd vss fvdd fvss
+
+* Drive the bottom plates
+xdrv in vr vf vdd vss edge_drv
+
+* Couple across the isolation
+xca a vr sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, top plate on the floating side
+xcb b vf sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matches xca
+
+* Turn edges into pulses
+xfm a b na pa nb pb fvdd fvss fmirror
+
+* Decode and hold
+xsr na pa nb pb out fvdd fvss setreset
+
+* Estimate wire loads
+* These capacitors are routing estimates, not devices.
+cwvr vr vss 3f
+cwvf vf vss 3f
+cwa a fvss 5f
+cwb b fvss 5f
+cwna na fvss 2f
+cwpa pa fvss 2f
+cwnb nb fvss 2f
+cwpb pb fvss 2f
+cwout out fvss 2f
+.ends ls_core

@@ -1,0 +1,61 @@
+* Pulse decoder and latch
+.subckt setreset na pa nb pb out fvdd fvss
+
+* Sense the supply level
+* The sensor PMOS sees FVDD less one NMOS threshold, so det rises only above one NMOS plus one PMOS threshold.
+xpu1 g1 fvss fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series feed about 0.5 uA
+xpu2 g fvss g1 fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second half of the feed
+xgd g g fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one NMOS threshold
+xsen det g fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor, beats the sink above the release level
+xsk det g fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink mirrors the feed, and is strong while g sits near FVDD
+
+* Hold reset through fast ramps
+* These gate capacitors outweigh the coupling from FVDD, so a fast ramp cannot lift det or porb early.
+xcg fvdd g fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ g to FVDD keeps the sensor off
+xcdet fvss det fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ det to FVSS
+xcx1 fvdd x1 fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ x1 to FVDD
+xcpor fvss porb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ porb to FVSS
+
+* Release above two thresholds
+xpp1 x1 det fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, trip near one NMOS threshold
+xnp1 x1 det fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong against the weak PMOS
+xpp2 porb x1 fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four gates
+xnp2 porb x1 fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four gates
+
+* Invert the N pulses
+* Trip high, near the resting level, because the keepers already set the noise margin.
+xpia nai na fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip about 1.7 V at tt
+xnia nai na fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, raises the trip
+xpib nbi nb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ trip about 1.7 V at tt
+xnib nbi nb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, raises the trip
+
+* Decode set from NA with PB
+xps1 setb nai fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores setb after the pulse
+xps2 setb pb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, PB trips low near its resting level
+xps3 setb porb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds setb high during reset
+xns1 setb nai s1 fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series pull setb low within a pulse
+xns2 s1 pb s2 fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ PB trip about 1 V
+xns3 s2 porb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ blocks set during reset
+
+* Decode reset from PA with NB
+xpr1 rstb pa fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, PA trips low near its resting level
+xpr2 rstb nbi fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores rstb after the pulse
+xnr1 rstb pa r1 fvss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PA trip about 1.1 V
+xnr2 r1 nbi fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two in series pull rstb low within a pulse
+
+* Hold the state
+xpq1 q setb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets q within one gate delay
+xpq2 q qb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ feedback
+xnq1 q setb q1 fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5x per device for the series pair
+xnq2 q1 qb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ feedback
+xpb1 qb rstb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ resets within one gate delay
+xpb2 qb q fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ feedback
+xpb3 qb porb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ forces reset while the supply is low
+xnb1 qb rstb b1 fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1.5x per device for the series stack
+xnb2 b1 q b2 fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ feedback
+xnb3 b2 porb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ opens the stack during reset
+
+* Drive the output
+xpo out qb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the buffer input, about 3 fF
+xno out qb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the PMOS for a trip near mid-rail
+.ends setreset
