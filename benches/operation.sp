@@ -16,37 +16,37 @@ ecopy vb_src vs vcc_src 0 1  $ bench copy of the ramp for the bootstrap source
 rboot vb_src vb 1
 cboot vb vs 100n
 
-* Switching before the search
-* Complementary HIN and LIN with 4 ns of dead time, VS rising 6 ns after each
-* rising HIN and falling 6 ns after each falling HIN.
-* Search
-* Enter test mode with VS at 0 V, start, and leave once the code is found.
-* Switching after the search, with the fused code
+* Stimulus
+* Switching starts 2 us after the ramp, the start-up time of the datasheet.
+* HIN and LIN are complementary with 4 ns of dead time, and VS rises 6 ns
+* after each rising HIN and falls 6 ns after each falling HIN. Test mode is
+* then entered with VS at 0 V, the search started, and test mode left once
+* the code is found. Switching follows with the fused code.
 vhin hin_src 0 pwl(0 0
-+ 164n 0 164.1n {vdd} 204n {vdd} 204.1n 0
-+ 244n 0 244.1n {vdd} 264n {vdd} 264.1n 0
-+ 734n 0 734.1n {vdd} 774n {vdd} 774.1n 0
-+ 804n 0 804.1n {vdd} 824n {vdd} 824.1n 0)
++ 2164n 0 2164.1n {vdd} 2204n {vdd} 2204.1n 0
++ 2244n 0 2244.1n {vdd} 2264n {vdd} 2264.1n 0
++ 2734n 0 2734.1n {vdd} 2774n {vdd} 2774.1n 0
++ 2804n 0 2804.1n {vdd} 2824n {vdd} 2824.1n 0)
 vlin lin_src 0 pwl(0 0
-+ 130n 0 130.1n {vdd} 160n {vdd} 160.1n 0
-+ 208n 0 208.1n {vdd} 240n {vdd} 240.1n 0
-+ 268n 0 268.1n {vdd} 300n {vdd} 300.1n 0
-+ 700n 0 700.1n {vdd} 730n {vdd} 730.1n 0
-+ 778n 0 778.1n {vdd} 800n {vdd} 800.1n 0
-+ 828n 0 828.1n {vdd} 850n {vdd} 850.1n 0)
++ 2130n 0 2130.1n {vdd} 2160n {vdd} 2160.1n 0
++ 2208n 0 2208.1n {vdd} 2240n {vdd} 2240.1n 0
++ 2268n 0 2268.1n {vdd} 2300n {vdd} 2300.1n 0
++ 2700n 0 2700.1n {vdd} 2730n {vdd} 2730.1n 0
++ 2778n 0 2778.1n {vdd} 2800n {vdd} 2800.1n 0
++ 2828n 0 2828.1n {vdd} 2850n {vdd} 2850.1n 0)
 vvs vs_src 0 pwl(0 0
-+ 170n 0 {170n+ramp} 5 210n 5 {210n+ramp} 0
-+ 250n 0 {250n+ramp} 5 270n 5 {270n+ramp} 0
-+ 740n 0 {740n+ramp} 5 780n 5 {780n+ramp} 0
-+ 810n 0 {810n+ramp} 5 830n 5 {830n+ramp} 0)
++ 2170n 0 {2170n+ramp} 5 2210n 5 {2210n+ramp} 0
++ 2250n 0 {2250n+ramp} 5 2270n 5 {2270n+ramp} 0
++ 2740n 0 {2740n+ramp} 5 2780n 5 {2780n+ramp} 0
++ 2810n 0 {2810n+ramp} 5 2830n 5 {2830n+ramp} 0)
 vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
-vtest test_src 0 pwl(0 0 320n 0 320.1n {vdd} 680n {vdd} 680.1n 0)
-vstart start_src 0 pwl(0 0 340n 0 340.1n {vdd})
+vtest test_src 0 pwl(0 0 2320n 0 2320.1n {vdd} 2680n {vdd} 2680.1n 0)
+vstart start_src 0 pwl(0 0 2340n 0 2340.1n {vdd})
 
-.tran 100p 860n
+.tran 300p 2860n
 
 * Found code
-.param tcode_at=690n
+.param tcode_at=2690n
 .include code.sp
 
 .include wave.sp

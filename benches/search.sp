@@ -27,7 +27,7 @@ vtest test_src 0 pwl(0 0 680n 0 680.1n {vdd})
 vstart start_src 0 pwl(0 0 700n 0 700.1n {vdd})
 vvs vs_src 0 0
 
-.tran 100p 1050n
+.tran 300p 1050n
 .save v(ho) v(lo) v(vs) v(tcode3) v(tcode2) v(tcode1) v(tcode0) v(tpulse) v(done) v(sign)
 
 * Sweep skews

@@ -5,16 +5,15 @@ Start-up of the driver supplies
 .param vdd=1.8 vdrv=3.3
 
 * Driver supplies
-* VB - VS and VCC ramp together in 100 ns, 10 us and 1 ms, once with the
-* inputs held low and once held high, and fall again in 100 ns after each
-* check. VDD is up throughout.
+* VB - VS and VCC ramp together in 100 ns and 10 us, once with the inputs
+* held low and once held high, then in 1 ms with the inputs held high. They
+* fall again in 100 ns after each check. VDD is up throughout.
 vvcc vcc_src 0 pwl(0 0
-+ 100n 0 200n {vdrv} 700n {vdrv} 800n 0
-+ 1u 0 1.1u {vdrv} 1.7u {vdrv} 1.8u 0
-+ 2u 0 12u {vdrv} 12.7u {vdrv} 12.8u 0
-+ 13u 0 23u {vdrv} 23.7u {vdrv} 23.8u 0
-+ 24u 0 1024u {vdrv} 1024.7u {vdrv} 1024.8u 0
-+ 1025u 0 2025u {vdrv})
++ 0.1u 0 0.2u {vdrv} 2.5u {vdrv} 2.6u 0
++ 2.8u 0 2.9u {vdrv} 5.2u {vdrv} 5.3u 0
++ 5.4u 0 15.4u {vdrv} 17.7u {vdrv} 17.8u 0
++ 18u 0 28u {vdrv} 30.3u {vdrv} 30.4u 0
++ 31u 0 1031u {vdrv})
 rvcc vcc_src vcc 0.5
 cvcc vcc 0 100n  $ board decoupling
 ecopy vb_src vs vcc_src 0 1  $ bench copy of the ramp for the bootstrap source
@@ -22,26 +21,30 @@ rboot vb_src vb 1
 cboot vb vs 100n
 
 * Stimulus
-* After each ramp a full pulse on HIN, then on LIN. With the inputs held
-* high, they fall before the pulse.
+* A full pulse on HIN, then on LIN, 2 us after each ramp ends, the start-up
+* time of the datasheet. Inputs held high fall 100 ns before the pulse.
 vhin hin_src 0 pwl(0 0
-+ 400n 0 400.1n {vdd} 450n {vdd} 450.1n 0
-+ 900n 0 900.1n {vdd} 1.3u {vdd} 1.3001u 0 1.4u 0 1.4001u {vdd} 1.45u {vdd} 1.4501u 0
-+ 12.4u 0 12.4001u {vdd} 12.45u {vdd} 12.4501u 0
-+ 12.9u 0 12.9001u {vdd} 23.3u {vdd} 23.3001u 0 23.4u 0 23.4001u {vdd} 23.45u {vdd} 23.4501u 0
-+ 1024.4u 0 1024.4001u {vdd} 1024.45u {vdd} 1024.4501u 0
-+ 1024.9u 0 1024.9001u {vdd} 2025.3u {vdd} 2025.3001u 0 2025.4u 0 2025.4001u {vdd} 2025.45u {vdd} 2025.4501u 0)
++ 2.2u 0 2.2001u {vdd} 2.25u {vdd} 2.2501u 0
++ 2.7u 0 2.7001u {vdd} 4.8u {vdd} 4.8001u 0 4.9u 0 4.9001u {vdd} 4.95u {vdd} 4.9501u 0
++ 17.4u 0 17.4001u {vdd} 17.45u {vdd} 17.4501u 0
++ 17.9u 0 17.9001u {vdd} 29.9u {vdd} 29.9001u 0 30u 0 30.0001u {vdd} 30.05u {vdd} 30.0501u 0
++ 30.5u 0 30.5001u {vdd} 1032.9u {vdd} 1032.9001u 0 1033u 0 1033.0001u {vdd} 1033.05u {vdd} 1033.0501u 0)
 vlin lin_src 0 pwl(0 0
-+ 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0
-+ 900n 0 900.1n {vdd} 1.3u {vdd} 1.3001u 0 1.5u 0 1.5001u {vdd} 1.55u {vdd} 1.5501u 0
-+ 12.5u 0 12.5001u {vdd} 12.55u {vdd} 12.5501u 0
-+ 12.9u 0 12.9001u {vdd} 23.3u {vdd} 23.3001u 0 23.5u 0 23.5001u {vdd} 23.55u {vdd} 23.5501u 0
-+ 1024.5u 0 1024.5001u {vdd} 1024.55u {vdd} 1024.5501u 0
-+ 1024.9u 0 1024.9001u {vdd} 2025.3u {vdd} 2025.3001u 0 2025.5u 0 2025.5001u {vdd} 2025.55u {vdd} 2025.5501u 0)
++ 2.3u 0 2.3001u {vdd} 2.35u {vdd} 2.3501u 0
++ 2.7u 0 2.7001u {vdd} 4.8u {vdd} 4.8001u 0 5u 0 5.0001u {vdd} 5.05u {vdd} 5.0501u 0
++ 17.5u 0 17.5001u {vdd} 17.55u {vdd} 17.5501u 0
++ 17.9u 0 17.9001u {vdd} 29.9u {vdd} 29.9001u 0 30.1u 0 30.1001u {vdd} 30.15u {vdd} 30.1501u 0
++ 30.5u 0 30.5001u {vdd} 1032.9u {vdd} 1032.9001u 0 1033.1u 0 1033.1001u {vdd} 1033.15u {vdd} 1033.1501u 0)
 vtest test_src 0 0
 vvs vs_src 0 0
 .include idle_tester.sp
 
-.tran 20n 2025.7u
+* Latch offset towards set
+* An extra 5 fF from q to the floating supply makes each latch favour set, so
+* only the power-on reset can bring it up reset.
+coffh xdut.xhls.xsr.q vb 5f
+coffl xdut.xlls.xsr.q vcc 5f
+
+.tran 100n 1033.3u
 .include wave.sp
 .end
