@@ -1,0 +1,136 @@
+Design failures
+===============
+
+Each failure met during design, with its cause and the fix.
+
+Level-shifter core
+------------------
+
+Common gate one threshold up
+   With the common gate one threshold above FVSS, A and B rested in deep weak
+   inversion on about 170 fF and took tens of nanoseconds to settle. An edge
+   spent most of its charge crossing the dead band, and the first falling
+   edge was missed. A poly resistor now feeds series replicas of the common
+   gate and the input diode, which sets a standing current of 1.5 to 2 uA and
+   rests A and B at 0.6 to 0.85 V.
+
+Mirror output standing current
+   Mirror outputs at L = 0.5 um drew 1.6 times the input standing current
+   because of the drain voltage at 3.3 V, 26 uA in all. Outputs at
+   L = 0.7 um draw about 0.6 times at rest and still about 0.5 times in a
+   pulse.
+
+Oversized mirror inputs
+   Inputs sized for 1.2 mA with 40 um common gates put as much capacitance on
+   A and B as the coupling capacitor, which halved the signal. Half the width
+   still carries 1.2 mA at ss_cold.
+
+Edge driver input load
+   A pass gate straight on IN loaded the kit inverter with about 70 fF and
+   stretched its edges to 0.5 ns. An input stage now buffers IN.
+
+Bias kicked by the switch node
+   During VS ramps the gate capacitance of the common gates pulled the bias
+   down by 0.5 V, and the bias also gated the PA and PB keepers, so the PB
+   tail lasted 2.4 ns at ss_hot. A 0.6 pF MOS capacitor on the bias and
+   keepers gated from the rails brought it to 1.5 ns.
+
+Power-on reset latched early
+   A hysteresis device stronger than the 1 uA sink latched the level detector
+   high, so the reset released at 0.3 V at the hot corners. The hysteresis was
+   removed, and the sensor now sees FVDD less one NMOS threshold, with its
+   sink mirrored from the feed current.
+
+Power-on reset released early on fast ramps
+   The sensor gate, charged by 0.5 uA, lagged a fast ramp and released the
+   reset at 1.69 V instead of 2.04 V at tt. MOS capacitors that hold each
+   detector node towards its reset level fixed it.
+
+Outputs missed edges after power-up
+   The operation bench switched HIN and LIN 20 ns after the supply ramp. The
+   mirror bias takes about 1 us to charge its 0.6 pF hold capacitor from
+   1.5 uA, so HO missed a rising edge and LO a falling one. The datasheet now
+   sets a start-up time of 2 us before the first input edge, and the startup
+   and operation benches keep to it.
+
+Delay line
+----------
+
+Equal-size switches
+   With one transmission gate size for every bit, each gate added its own
+   channel and junction capacitance, about 66 ps a bit, so the weights were
+   not binary and the 0111 to 1000 step went negative. The switch width now
+   scales with the bit, and each bit is built from 2^k unit capacitors.
+
+Standard-threshold switches at ss_cold
+   At 1.62 V and -40 C the transmission gates were nearly off around
+   mid-rail, steps reached 150 ps and code 1000 took 1.4 ns. The switches and
+   the sense inverter are now low-threshold devices.
+
+Floating-well capacitors
+   Switching the well of an accumulation capacitor left it floating when the
+   bit was off, so the first edge depended on history. The scheme was dropped
+   for capacitors with their wells tied.
+
+MIM trim capacitors
+   The corners pair high capacitance with high resistance, which would spread
+   the step by about 2.2 to 1. MOS capacitors were kept.
+
+Sense threshold drift
+   A 2.0 um low-threshold PMOS in the sense inverter put the rising and
+   falling steps 22 % apart at ss_hot. At 1.6 um every corner is within 15 %.
+
+Phase detector
+--------------
+
+Detector mismatch
+   With 1/0.5 thick-oxide input inverters the offset was 25 ps at three
+   sigma. 4/1 inverters bring it to 15.6 ps, at the cost of 19 fF on each
+   input.
+
+Sequencer and co-simulation
+---------------------------
+
+Path of the compiled sequencer
+   ngspice lowercases a ``.model`` line and expands no variable in it, so a
+   path in ``sim_args`` through ``$ROOT`` opened nothing and the d_cosim got
+   no ports. The build writes a model card with a lowercase path, and
+   ``sar_cosim.sp`` includes it through ``$ROOT``, which ``.include``
+   expands.
+
+Two co-simulations in one deck
+   Two d_cosim instances of Icarus in one deck crashed ngspice. A deck holds
+   one sequencer.
+
+Flow
+----
+
+Combinational path from TEST
+   Setup missed by 0.83 ns on TEST to TPULSE, because the 2 ns bound on the
+   asynchronous inputs also covered this path and the output delay was taken
+   from it. The path has its own 4 ns bound.
+
+Kit cells with a contact fault
+   Magic's full DRC found 22 licon.8a faults in clkdlybuf4s15_1 cells that
+   the port buffering picked. Those cells, and three others with the same
+   fault, are kept out of the flow, and the ports are buffered with buf_2.
+
+Hold at the fast corner
+   Hold on the removal check of the internal reset was 0.098 ns once the
+   routed parasitics were used. A hold margin of 0.15 ns in the flow gives
+   0.154 ns.
+
+Benches
+-------
+
+Latch state at the operating point
+   Decks that start powered found the latch of either path set or reset by
+   mismatch, and a run could even differ from its repeat, so a sample missed
+   the first TPULSE. Powered decks now start from the reset state with
+   ``.ic``, and the startup and operation benches show the reset itself.
+
+Simulation time of the sequencer decks
+   A skew run took 80 s, mostly in device evaluation. The tester's fuses moved
+   from kit flip-flops to digital models, and the longer decks limit the step
+   to 300 ps with a truncation tolerance of 1, which holds delays within 1 ps
+   of a 10 ps step. A run now takes about 45 s.

@@ -1,0 +1,84 @@
+# vioshift
+
+vioshift is the high-side gate path of a 5 V half-bridge pre-driver on SKY130. A 1.8 V PWM edge on HIN reaches the high-side gate (HO) through a capacitive level shifter that holds its state while the switch node VS slews at 10 V/ns. Complementary edges drive a matched pair of cap_mim_m3_1 coupling capacitors, floating N-type and P-type current mirrors pass the differential edge current and block the common-mode current, and NAND gates with asymmetric thresholds set and reset a latch. The latch comes up reset as the floating supply ramps and drives a tapered buffer into a 1 pF gate load.
+
+The low-side input (LIN) takes the same circuit, referred to ground, to LO behind a current-starved delay line with a 4-bit trim code. The high side carries a copy of the line fixed at mid-scale, so the two paths match and the trim only removes mismatch. In test mode a SystemVerilog sequencer drives one pulse into both paths, reads the sign of their skew from a phase detector, and finds the code by successive approximation, so that a production tester can read and fuse it.
+
+```
+             VDD domain (1.8 V)           floating domain VB/VS (3.3 V, deep n-well)
+HIN ────mux── dline, code 1000 ── ls_core: edge_drv ═ C_A,C_B ═ fmirror ─ setreset ── tbuf ── HO (1 pF to VS)
+TPULSE ─┬┘                                                                                         │
+        └mux─ dline, CODE ─────── ls_core (same cell on VCC/VSS) ────────────────── tbuf ── LO (1 pF to VSS)
+LIN ─────┘                                                                                         │
+TRIM, TCODE ─mux─ CODE   phdet (VCC domain, enabled by TEST) ◄──────────── HO, LO ─────────────────┘
+                            └─ SIGN ──► trim_sar (SystemVerilog, clocked by TCK) ──► TPULSE, TCODE, DONE
+```
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan is [doc/design_review.rst](doc/design_review.rst), and the failures met in design are in [doc/failures.rst](doc/failures.rst).
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads); no block is drawn yet, so none comes from an extracted layout or from the model. Each figure names the run that made it: `signoff sim signoff/vioshift.toml BENCH --corner CORNER`, with the default mismatch samples where the row has them. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+| Row | Limit | tt | Worst | Run | Status |
+|---|---|---|---|---|---|
+| delay_rise | at most 6 ns | 2.40 ns | 3.21 ns (ss_hot) | delay | met on the schematic, layout not drawn |
+| delay_fall | at most 6 ns | 2.47 ns | 3.34 ns (ss_hot) | delay | met on the schematic, layout not drawn |
+| cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met on the schematic, layout not drawn |
+| cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met on the schematic |
+| skew_rise | at most 0.4 ns | SKEWRISE_TT | SKEWRISE_WORST | skew, 10 samples | SKEWRISE_STATUS |
+| skew_fall | at most 0.8 ns | SKEWFALL_TT | SKEWFALL_WORST | skew, 10 samples | SKEWFALL_STATUS |
+| skew_untrimmed (printed) | none | UNTRIM_TT | UNTRIM_WORST | skew, 10 samples | printed |
+| skew_drift (printed) | none | DRIFT_TT | DRIFT_WORST | drift, 10 samples | printed |
+| pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
+| search_lsb | at most 1 LSB | 0 LSB | SEARCH_WORST | search | SEARCH_STATUS |
+| supply_current | at most 200 uA | 46.8 uA | tt only | supply | met |
+| operation_tt | 0 errors | 0 | tt only | operation | met |
+| function | 0 errors | 0 | 0 | function | met |
+| startup | 0 errors | 0 | STARTUP_WORST | startup | STARTUP_STATUS |
+| model_delay | at most 10 % | not run | | model | pending, the model is not written |
+| logic_bench | 0 failures | 0 | | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | logic | met |
+| flow_drc | 0 violations | 0 | | flow | met |
+| flow setup and hold slack | at least 0 ns | 0.92, 0.64, 1.54, 0.15 ns | | flow | met |
+
+Everything not met or not built is listed in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off. While that list holds a row, a run ends in `SIGNOFF OPEN`.
+
+## Set-up
+
+You need the `signoff` command (the project's sign-off tool, on PATH), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, KLayout, Tcl 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+
+Run the main job, the operation bench at the typical corner, which prints its figures:
+
+```
+make operation
+```
+
+Run the tests, as CI does (`.ci/run` installs the Debian packages it needs and calls this):
+
+```
+make test
+```
+
+`make test` builds the sequencer and its flow from source, runs the tests of the measurement scripts and the sequencer's logic benches, then runs `signoff run` whole on each configuration in `signoff/`, and prints the pending list. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner.
+
+## Run time
+
+CPU time of one run of each bench at tt, and the number of runs in a sign-off run, on this project's 8-core machine.
+
+| Bench | CPU per run | Runs |
+|---|---|---|
+| delay | 8 s | 5 |
+| cmti | 6 s | 10 (two slews) |
+| pulse | 8 s | 5 |
+| function | 36 s | 5 |
+| supply | 108 s | 1 |
+| startup | 72 s | 5 |
+| skew | 44 s | 50 (10 samples) |
+| drift | 66 s | 30 (10 samples) |
+| search | 96 s | 5 |
+| operation | 205 s | 1 |
+| logic | 1 s | 1 |
+| flow | 107 s | 1 |
+
+CI_WALL_TIME
