@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build operation sim tools-test test signoff clean
+.PHONY: all build operation sim tools-test test signoff plots clean
 
 all: build
 
@@ -43,3 +43,7 @@ test: build tools-test logic-test signoff
 
 clean:
 	rm -rf build
+
+# Redraw the datasheet plots (needs gnuplot)
+plots: build
+	tclsh doc/plots/plots.tcl

@@ -20,5 +20,20 @@ vvs vs_src 0 pwl(0 0
 + 90n 0 {90n+ramp} 5 {110n+ramp} 5 {110n+2*ramp} 0)
 
 .tran 100p 145n
+
+* Device stress
+* The coupling capacitors hold the switch node against the bottom plates, and
+* the plate drivers are 1.8 V devices that the switch-node current pushes.
+bcapa cap_a 0 v=abs(v(xdut.xhls.a)-v(xdut.xhls.vr))  $ probe, drives nothing
+bcapb cap_b 0 v=abs(v(xdut.xhls.b)-v(xdut.xhls.vf))  $ probe, drives nothing
+.save v(cap_a) v(cap_b) v(xdut.xhls.vr) v(xdut.xhls.vf)
+.meas tran cap_a_max max v(cap_a)
+.meas tran cap_b_max max v(cap_b)
+.meas tran cap_v_max param='max(cap_a_max,cap_b_max)'
+.meas tran vr_max max v(xdut.xhls.vr)
+.meas tran vf_max max v(xdut.xhls.vf)
+.meas tran vr_min min v(xdut.xhls.vr)
+.meas tran vf_min min v(xdut.xhls.vf)
+.meas tran plate_drive_v_max param='max(max(vr_max,vf_max),vdd-min(vr_min,vf_min))'
 .include wave.sp
 .end
