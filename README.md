@@ -26,16 +26,18 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | delay_fall | at most 6 ns | 2.47 ns | 3.34 ns (ss_hot) | delay | met on the schematic, layout not drawn |
 | cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met on the schematic, layout not drawn |
 | cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met on the schematic |
-| skew_rise | at most 0.4 ns | SKEWRISE_TT | SKEWRISE_WORST | skew, 10 samples | SKEWRISE_STATUS |
-| skew_fall | at most 0.8 ns | SKEWFALL_TT | SKEWFALL_WORST | skew, 10 samples | SKEWFALL_STATUS |
-| skew_untrimmed (printed) | none | UNTRIM_TT | UNTRIM_WORST | skew, 10 samples | printed |
-| skew_drift (printed) | none | DRIFT_TT | DRIFT_WORST | drift, 10 samples | printed |
+| skew_rise | at most 0.4 ns | 0.066 ns | 0.101 ns (ss_hot) | skew, 10 samples | met on the schematic |
+| skew_fall | at most 0.8 ns | 0.113 ns | 0.251 ns (ss_hot) | skew, 10 samples | met on the schematic |
+| skew_untrimmed (stretch, printed) | none | 0.068 ns | 0.085 ns (ss_hot) | skew, 10 samples | printed |
+| skew_drift (stretch, printed) | none | 0.009 ns | 0.020 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
-| search_lsb | at most 1 LSB | 0 LSB | SEARCH_WORST | search | SEARCH_STATUS |
+| cap_voltage (project, stretch) | at most 5.0 V | 5.74 V | 5.85 V (ss_cold) | cmti | unmet, printed |
+| plate_driver_voltage (project, stretch) | at most 1.98 V | 1.89 V | 2.05 V (ff_hot) | cmti | unmet at ff_hot, printed |
+| search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
 | supply_current | at most 200 uA | 46.8 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
-| startup | 0 errors | 0 | STARTUP_WORST | startup | STARTUP_STATUS |
+| startup | 0 errors | 0 | 0 | startup | met |
 | model_delay | at most 10 % | not run | | model | pending, the model is not written |
 | logic_bench | 0 failures | 0 | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | logic | met |
