@@ -81,7 +81,10 @@ First review
        VS, so a capacitor holds about 7 V, not 8.63 V.
      - low
      - Plan corrected, and the datasheet gives the kit's rating beside it.
-     - The voltage table of the datasheet.
+       The cmti bench measures up to 5.85 V at ss_cold against the 0 to 5 V
+       range of the kit's MIM model, which stays open.
+     - The stretch row cap_voltage of the cmti bench, and the device stress
+       table of the datasheet.
 
 Second review
 -------------
@@ -104,13 +107,30 @@ Second review
      - high
      - After every supply ramp the startup bench drives a full pulse on HIN
        and then on LIN, and a missed edge is an error. The mirror bias comes
-       from a poly resistor and has no zero-current state.
-     - ``startup`` at every corner.
+       from a poly resistor and has no zero-current state. The run showed
+       that the bias takes about 1 us to settle, so the datasheet sets a
+       start-up time of 2 us, which the startup and operation benches keep.
+       Decks that start powered begin from the latch state that the reset
+       leaves, set by ``.ic``.
+     - ``startup`` at every corner, and ``operation`` at tt, which powers up
+       before it switches.
    * - S2
      - An RC power-on reset of 10 us resets the latch on a 10 us ramp but not
        on a 1 ms one, where the latch settles by mismatch and HO can come up
        high.
      - medium
      - The reset senses the floating supply's level and holds the latch until
-       its gates work, whatever the ramp rate.
-     - ``startup`` with 1 ms ramps and the latch offset towards set.
+       its gates work, whatever the ramp rate. In block-level runs during
+       design it released between 1.5 and 2.5 V over the corners.
+     - ``startup`` with a 1 ms ramp and both latches offset towards set by
+       5 fF, at every corner.
+   * - S3
+     - Found while running S1. The supplies fall to about 0.3 V and ramp
+       again within 200 ns with the inputs held high. At ff_hot the latch of
+       the high side came up set, because the reset had not seen a low enough
+       supply and the mirror bias still held charge.
+     - medium
+     - None yet. The datasheet asks for 3 us off before a restart, and the
+       startup bench ramps from a discharged supply. A reset that also
+       waits for the bias to settle would cover it.
+     - Open. No bench covers a restart from a partly discharged supply.

@@ -53,6 +53,25 @@ Outputs missed edges after power-up
    sets a start-up time of 2 us before the first input edge, and the startup
    and operation benches keep to it.
 
+HO came up set after a quick restart
+   The first startup bench kept the supplies off for only 200 ns between
+   cases. With the bench's 100 ns bootstrap time constant they fell only to
+   about 0.3 V, the mirror bias held its charge, and at ff_hot with the
+   inputs held high the high-side latch came up set. The bench now keeps the
+   supplies off for 3 us, so every ramp starts from zero as the start-up row
+   intends, and the quick restart stays an open item of the design.
+
+Coupling capacitor voltage
+   The top plates rest 0.6 to 0.85 V above VS, so a capacitor holds up to
+   5.85 V at ss_cold, over the 0 to 5 V range of the kit's MIM model. The
+   cmti bench now prints it, and the fix (a series pair, or a plate swing
+   that follows VS) is open.
+
+Plate drivers above their supply
+   The switch-node current through the capacitors pushes the 1.8 V plate
+   drivers to 2.05 V at ff_hot. The cmti bench now prints it, and the fix is
+   open.
+
 Delay line
 ----------
 

@@ -1,0 +1,56 @@
+Model bench, delay line at codes 0, 8 and 15
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.options trtol=1
+
+* Supplies
+vvdd vdd 0 {vdd}
+vfvdd fvdd 0 {vdrv}
+
+* Stimulus
+vin in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
+
+* Drive each line through its own selection cells
+xsel0 in 0 0 0 0 vdd vdd sel0_n sky130_fd_sc_hd__mux2i_1
+xbuf0 sel0_n 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_2
+xsel8 in 0 0 0 0 vdd vdd sel8_n sky130_fd_sc_hd__mux2i_1
+xbuf8 sel8_n 0 0 vdd vdd sel8 sky130_fd_sc_hd__inv_2
+xsel15 in 0 0 0 0 vdd vdd sel15_n sky130_fd_sc_hd__mux2i_1
+xbuf15 sel15_n 0 0 vdd vdd sel15 sky130_fd_sc_hd__inv_2
+
+* Lines at codes 0, 8 and 15
+xdl0 sel0 dl0 0 0 0 0 vdd 0 dline
+xdl8 sel8 dl8 0 0 0 vdd vdd 0 dline
+xdl15 sel15 dl15 vdd vdd vdd vdd vdd 0 dline
+
+* Load each line with a level-shifter core
+xls0 dl0 ls0 vdd 0 fvdd 0 ls_core
+xls8 dl8 ls8 vdd 0 fvdd 0 ls_core
+xls15 dl15 ls15 vdd 0 fvdd 0 ls_core
+
+* Start the latches reset
+.ic v(xls0.xsr.q)=0 v(xls0.xsr.qb)={vdrv}
+.ic v(xls8.xsr.q)=0 v(xls8.xsr.qb)={vdrv}
+.ic v(xls15.xsr.q)=0 v(xls15.xsr.qb)={vdrv}
+
+.tran 100p 35n
+
+* Measure
+.meas tran rise0 trig v(sel0) val={vdd/2} rise=1 targ v(dl0) val={vdd/2} rise=1
+.meas tran fall0 trig v(sel0) val={vdd/2} fall=1 targ v(dl0) val={vdd/2} fall=1
+.meas tran rise8 trig v(sel8) val={vdd/2} rise=1 targ v(dl8) val={vdd/2} rise=1
+.meas tran fall8 trig v(sel8) val={vdd/2} fall=1 targ v(dl8) val={vdd/2} fall=1
+.meas tran rise15 trig v(sel15) val={vdd/2} rise=1 targ v(dl15) val={vdd/2} rise=1
+.meas tran fall15 trig v(sel15) val={vdd/2} fall=1 targ v(dl15) val={vdd/2} fall=1
+.meas tran dline_rise_ns param='rise8*1e9'
+.meas tran dline_fall_ns param='fall8*1e9'
+.meas tran step_rise_ns param='(rise15-rise0)/15*1e9'
+.meas tran step_fall_ns param='(fall15-fall0)/15*1e9'
+
+.control
+set num_threads=1
+run
+quit
+.endc
+.end

@@ -1,0 +1,141 @@
+# Model against the transistors
+
+source [file join [file dirname [info script]] figures.tcl]
+
+set model_root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+# Figures of each characterisation deck
+set block_figures {
+    select  {select_rise_ns select_fall_ns}
+    dline   {dline_rise_ns dline_fall_ns step_rise_ns step_fall_ns}
+    ls_core {ls_core_rise_ns ls_core_fall_ns}
+    tbuf    {tbuf_rise_ns tbuf_fall_ns}
+}
+
+# Tell whether a value is a finite number
+proc is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Return the larger error of the two edges, in percent of the transistors
+proc delay_error {model_rise model_fall transistor_rise transistor_fall} {
+    set worst 0.0
+    foreach edge {rise fall} model [list $model_rise $model_fall] \
+            transistor [list $transistor_rise $transistor_fall] {
+        foreach value [list $model $transistor] {
+            if {![is_number $value]} {
+                error "the $edge delay '$value' is not a number"
+            }
+        }
+        if {$model <= 0 || $transistor <= 0} {
+            error "the $edge delays $model and $transistor ns must be positive"
+        }
+        set error [expr {abs($model - $transistor) / $transistor * 100.0}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Map the block figures onto the testbench parameters
+# The line is fixed at code 8 on the high side, so its base delay is taken
+# from the code 8 delay less eight steps to keep the model exact there.
+proc model_parameters {figures} {
+    set parameters {}
+    foreach edge {rise fall} {
+        set delay [dict get $figures dline_${edge}_ns]
+        set step [dict get $figures step_${edge}_ns]
+        lappend parameters select_${edge}_ns [dict get $figures select_${edge}_ns]
+        lappend parameters dline_base_${edge}_ns [expr {$delay - 8 * $step}]
+        lappend parameters dline_step_${edge}_ns $step
+        lappend parameters ls_core_${edge}_ns [dict get $figures ls_core_${edge}_ns]
+        lappend parameters tbuf_${edge}_ns [dict get $figures tbuf_${edge}_ns]
+    }
+    return $parameters
+}
+
+# Read the delays that a model run printed
+proc model_delays {path} {
+    return [figures::scan $path {model_rise_ns model_fall_ns}]
+}
+
+# Run one deck of benches/model in the run folder and return its figures
+proc run_deck {name names} {
+    global env model_root
+    set deck [file join $model_root benches model $name.sp]
+    set log [file join $env(SIGNOFF_DIR) $name.log]
+
+    puts "model: running the $name deck"
+    if {![file readable $deck]} {
+        error "no deck $deck"
+    }
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $name, see $log: $message"
+    }
+    return [figures::scan $log $names]
+}
+
+# Compile the model with its testbench, run it and return its delays
+proc run_model {parameters} {
+    global env model_root
+    set folder $env(SIGNOFF_DIR)
+    set vvp [file join $folder model.vvp]
+    set log [file join $folder model.log]
+
+    set command [list iverilog -g2012 -Wall -o $vvp]
+    foreach {name value} $parameters {
+        if {![is_number $value]} {
+            error "parameter $name is '$value', not a number"
+        }
+        lappend command -Pdelay_tb.$name=[format %.6g $value]
+    }
+    lappend command [file join $model_root model vioshift_model.sv]
+    lappend command [file join $model_root benches model delay_tb.sv]
+
+    puts "model: compiling the model"
+    if {[catch {exec {*}$command > [file join $folder compile.log] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    puts "model: running the model"
+    if {[catch {exec vvp -n $vvp > $log 2>@1} message]} {
+        error "vvp failed: $message"
+    }
+    return [model_delays $log]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDRV PDK_ROOT} {
+        if {![info exists env($name)]} {
+            puts stderr "model: $name is not set"
+            exit 2
+        }
+    }
+    set env(ROOT) $model_root
+    cd $env(SIGNOFF_DIR)
+
+    if {[catch {
+        set figures [dict create]
+        foreach {deck names} $block_figures {
+            set figures [dict merge $figures [run_deck $deck $names]]
+        }
+        set parameters [concat [list vdd_v $env(SIGNOFF_VDD) vdrv_v $env(SIGNOFF_VDRV)] \
+            [model_parameters $figures]]
+        set model [run_model $parameters]
+        set path [run_deck path {path_rise_ns path_fall_ns}]
+        set error [delay_error [dict get $model model_rise_ns] [dict get $model model_fall_ns] \
+            [dict get $path path_rise_ns] [dict get $path path_fall_ns]]
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+    puts "model_rise_ns = [dict get $model model_rise_ns]"
+    puts "model_fall_ns = [dict get $model model_fall_ns]"
+    puts "transistor_rise_ns = [dict get $path path_rise_ns]"
+    puts "transistor_fall_ns = [dict get $path path_fall_ns]"
+    puts "delay_error_pct = [format %.2f $error]"
+}

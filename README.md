@@ -18,7 +18,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan 
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads); no block is drawn yet, so none comes from an extracted layout or from the model. Each figure names the run that made it: `signoff sim signoff/vioshift.toml BENCH --corner CORNER`, with the default mismatch samples where the row has them. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every transistor figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads). No block is drawn yet, so none comes from an extracted layout. The model row compares the real-number model in [model/](model/) with the schematic. Each figure names the run that made it: `signoff sim signoff/vioshift.toml BENCH --corner CORNER`, with the default mismatch samples where the row has them. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor netlists with junction a
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
 | startup | 0 errors | 0 | 0 | startup | met |
-| model_delay | at most 10 % | not run | | model | pending, the model is not written |
+| model_delay | at most 10 % | 0.20 % | tt only | model | met (model against the schematic) |
 | logic_bench | 0 failures | 0 | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
@@ -66,16 +66,17 @@ make test
 
 ## Run time
 
-CPU time of one run of each bench at tt, and the number of runs in a sign-off run, on this project's 8-core machine.
+CPU time of one run of each bench at tt (from `signoff sim` of that bench), and the number of runs in a sign-off run, on this project's 8-core machine. The planted faults add a cmti run and a delay run at every corner and one logic run.
 
 | Bench | CPU per run | Runs |
 |---|---|---|
-| delay | 8 s | 5 |
-| cmti | 6 s | 10 (two slews) |
+| delay | 10 s | 5 |
+| cmti | 12 s | 10 (two slews) |
 | pulse | 8 s | 5 |
 | function | 36 s | 5 |
 | supply | 108 s | 1 |
-| startup | 72 s | 5 |
+| startup | 76 s | 5 |
+| model | 16 s | 1 |
 | skew | 44 s | 50 (10 samples) |
 | drift | 66 s | 30 (10 samples) |
 | search | 96 s | 5 |
