@@ -7,10 +7,12 @@ gate through a matched path with a 4-bit delay trim. A phase detector and a
 successive-approximation sequencer find the trim code in test mode.
 
 Every figure here comes from the transistor schematic with junction areas and
-estimated wire loads, run by ``signoff sim signoff/vioshift.toml BENCH
---corner CORNER`` (the bench is named beside each figure). No block is drawn
-yet, so no figure comes from an extracted layout, and the model is not
-written yet.
+estimated wire loads, in the sign-off run that ``make test`` makes (the bench
+is named beside each figure). ``signoff sim signoff/vioshift.toml BENCH
+--corner CORNER`` repeats one bench at one corner. No block is drawn
+yet, so no figure comes from an extracted layout. The real-number model in
+``model/`` agrees with the transistors' HIN to HO delay within 0.2 % at tt
+(bench model).
 
 Pins
 ----
@@ -200,7 +202,7 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - Limit
      - Bench
    * - HIN to HO delay, rising (ns)
-     - 2.40
+     - 2.44
      - 2.68
      - 3.21
      - 1.91
@@ -208,7 +210,7 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 6
      - delay
    * - HIN to HO delay, falling (ns)
-     - 2.47
+     - 2.43
      - 2.81
      - 3.34
      - 1.89
@@ -326,7 +328,7 @@ at some corners, and both stand open.
        documentation, device details, MiM capacitors)
    * - Drain to source of a plate driver
      - 2.05 V
-     - ff_hot
+     - ff_cold and ff_hot
      - 1.98 V, the 1.8 V devices' range
 
 The top plates rest about 0.6 to 0.85 V above VS, so with VS at 5 V and a

@@ -14,16 +14,16 @@ TRIM, TCODE ─mux─ CODE   phdet (VCC domain, enabled by TEST) ◄────
                             └─ SIGN ──► trim_sar (SystemVerilog, clocked by TCK) ──► TPULSE, TCODE, DONE
 ```
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan is [doc/design_review.rst](doc/design_review.rst), and the failures met in design are in [doc/failures.rst](doc/failures.rst).
+The [datasheet](doc/datasheet.rst) gives the pins, conditions and characteristics. The [design review](doc/design_review.rst) keeps the faults found in the plan, and the [design failures](doc/failures.rst) the ones met in design.
 
 ## Results
 
-Every transistor figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads). No block is drawn yet, so none comes from an extracted layout. The model row compares the real-number model in [model/](model/) with the schematic. Each figure names the run that made it: `signoff sim signoff/vioshift.toml BENCH --corner CORNER`, with the default mismatch samples where the row has them. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every transistor figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads). No block is drawn yet, so none comes from an extracted layout. The model row compares the real-number model in [model/](model/) with the schematic. Every figure is from the sign-off run that `make test` makes (`signoff run signoff/vioshift.toml`, which ended in SIGNOFF PASS for the rows it judges), and the Run column names the bench. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
-| delay_rise | at most 6 ns | 2.40 ns | 3.21 ns (ss_hot) | delay | met on the schematic, layout not drawn |
-| delay_fall | at most 6 ns | 2.47 ns | 3.34 ns (ss_hot) | delay | met on the schematic, layout not drawn |
+| delay_rise | at most 6 ns | 2.44 ns | 3.21 ns (ss_hot) | delay | met on the schematic, layout not drawn |
+| delay_fall | at most 6 ns | 2.43 ns | 3.34 ns (ss_hot) | delay | met on the schematic, layout not drawn |
 | cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met on the schematic, layout not drawn |
 | cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met on the schematic |
 | skew_rise | at most 0.4 ns | 0.066 ns | 0.101 ns (ss_hot) | skew, 10 samples | met on the schematic |
@@ -32,7 +32,7 @@ Every transistor figure below comes from the schematic (transistor netlists with
 | skew_drift (stretch, printed) | none | 0.009 ns | 0.020 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
 | cap_voltage (project, stretch) | at most 5.0 V | 5.74 V | 5.85 V (ss_cold) | cmti | unmet, printed |
-| plate_driver_voltage (project, stretch) | at most 1.98 V | 1.89 V | 2.05 V (ff_hot) | cmti | unmet at ff_hot, printed |
+| plate_driver_voltage (project, stretch) | at most 1.98 V | 1.89 V | 2.05 V (ff_cold, ff_hot) | cmti | unmet at ff corners, printed |
 | search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
 | supply_current | at most 200 uA | 46.8 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
@@ -42,13 +42,16 @@ Every transistor figure below comes from the schematic (transistor netlists with
 | logic_bench | 0 failures | 0 | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
-| flow setup and hold slack | at least 0 ns | 0.92, 0.64, 1.54, 0.15 ns | | flow | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.92 ns, 0.64 ns | | flow | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 1.54 ns, 0.15 ns | | flow | met |
 
-Everything not met or not built is listed in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off. While that list holds a row, a run ends in `SIGNOFF OPEN`.
+Everything not met or not built is listed in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off. The sign-off run ends in `SIGNOFF PASS` because every row it judges is met on the schematic, but the specification asks for the delay and cmti rows on the extracted core, and the core is not drawn yet. The pending items (the core's layout, its planted layout fault, the coupling-capacitor and plate-driver stress, and a restart from a partly discharged supply) are open.
 
 ## Set-up
 
 You need the `signoff` command (the project's sign-off tool, on PATH), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, KLayout, Tcl 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+
+`make plots` redraws the datasheet's plots and needs gnuplot as well.
 
 Run the main job, the operation bench at the typical corner, which prints its figures:
 
@@ -84,4 +87,4 @@ CPU time of one run of each bench at tt (from `signoff sim` of that bench), and 
 | logic | 1 s | 1 |
 | flow | 107 s | 1 |
 
-CI_WALL_TIME
+The whole of `.ci/run` took 906 s of wall time on 8 cores, on a clean clone with an empty HOME, of which the sign-off run took 876 s for its rows and 28 s for its planted faults.
