@@ -121,6 +121,38 @@ Two co-simulations in one deck
    Two d_cosim instances of Icarus in one deck crashed ngspice. A deck holds
    one sequencer.
 
+Search bench waited on an old done
+   The logic testbench's wait for done returned at once, because done from
+   the previous search was still high. It now waits for done to fall as the
+   new search starts, then to rise.
+
+Check raced the TPULSE gate
+   The check that TPULSE is low outside test mode ran in the same time step
+   as the gate that drops it. It now checks 10 ps after TEST falls.
+
+Model
+-----
+
+Transport delays left HO stuck low
+   Non-blocking delayed assignments let a rise scheduled earlier land after a
+   fall scheduled later, and a zero-width glitch from stepping VS and VB in
+   separate statements then left HO low. Each block now uses an inertial
+   continuous assignment, and the power-on reset ignores dips under 1 ns.
+
+Test scratch folder named like a source folder
+   The model test made its scratch folder ``model`` in the repository root,
+   and its clean-up deleted the model sources. The scratch folder is now
+   ``model_test``.
+
+First model fault too weak
+   Shrinking the output PMOS of tbuf tenfold only reached 5.59 ns at ss_hot,
+   under the 6 ns limit, so it failed no row. The planted fault is a delay-line
+   resistor ten times too long, which fails delay_rise at every corner.
+
+NaN read as a number
+   Tcl takes ``nan`` for a double, so a broken measure could pass as a figure.
+   Every figure the project's scripts read must now be a finite number.
+
 Flow
 ----
 
@@ -138,6 +170,10 @@ Hold at the fast corner
    Hold on the removal check of the internal reset was 0.098 ns once the
    routed parasitics were used. A hold margin of 0.15 ns in the flow gives
    0.154 ns.
+
+Make variables leaking into the flow
+   Variables given to an enclosing make (such as ``CORNER``) reached the
+   flow's own make through MAKEFLAGS. The flow script clears MAKEFLAGS.
 
 Benches
 -------

@@ -2,6 +2,9 @@
 
 `timescale 1ns / 1ps
 
+// Logic level of a node against half its supply
+`define ABOVE_HALF(v, high, low) ((v) - (low) > ((high) - (low)) / 2)
+
 // Input selection, mux2i_1 then inv_2
 module select_model #(
     parameter real rise_ns = 0.108,
@@ -14,8 +17,8 @@ module select_model #(
     input  real vdd,
     input  real vss
 );
-    wire high = (s - vss > (vdd - vss) / 2) ? (a1 - vss > (vdd - vss) / 2)
-                                            : (a0 - vss > (vdd - vss) / 2);
+    wire high = `ABOVE_HALF(s, vdd, vss) ? `ABOVE_HALF(a1, vdd, vss)
+                                         : `ABOVE_HALF(a0, vdd, vss);
     wire level;
 
     assign #(rise_ns, fall_ns) level = high;
@@ -38,10 +41,10 @@ module dline_model #(
     input  real vdd,
     input  real vss
 );
-    wire high = in - vss > (vdd - vss) / 2;
+    wire high = `ABOVE_HALF(in, vdd, vss);
     wire level;
-    wire [3:0] code = {d3 - vss > (vdd - vss) / 2, d2 - vss > (vdd - vss) / 2,
-                       d1 - vss > (vdd - vss) / 2, d0 - vss > (vdd - vss) / 2};
+    wire [3:0] code = {`ABOVE_HALF(d3, vdd, vss), `ABOVE_HALF(d2, vdd, vss),
+                       `ABOVE_HALF(d1, vdd, vss), `ABOVE_HALF(d0, vdd, vss)};
 
     assign #(base_rise_ns + code * step_rise_ns, base_fall_ns + code * step_fall_ns) level = high;
     assign out = (level === 1'b1) ? vdd : vss;
@@ -61,7 +64,7 @@ module ls_core_model #(
     input  real fvdd,
     input  real fvss
 );
-    wire high = in - vss > (vdd - vss) / 2;
+    wire high = `ABOVE_HALF(in, vdd, vss);
     wire supply_up = fvdd - fvss > por_v;
     wire edge_in;
     wire powered;
@@ -94,7 +97,7 @@ module tbuf_model #(
     input  real vpwr,
     input  real vgnd
 );
-    wire high = in - vgnd > (vpwr - vgnd) / 2;
+    wire high = `ABOVE_HALF(in, vpwr, vgnd);
     wire level;
 
     assign #(rise_ns, fall_ns) level = high;
@@ -113,9 +116,9 @@ module phdet_model (
     input  real vdd,
     input  real vss
 );
-    wire ho_high = ho - vss > (vcc - vss) / 2;
-    wire lo_high = lo - vss > (vcc - vss) / 2;
-    wire enabled = en - vss > (vdd - vss) / 2;
+    wire ho_high = `ABOVE_HALF(ho, vcc, vss);
+    wire lo_high = `ABOVE_HALF(lo, vcc, vss);
+    wire enabled = `ABOVE_HALF(en, vdd, vss);
     logic ho_won = 1'b0;
     logic lo_won = 1'b0;
 
@@ -167,7 +170,7 @@ module vioshift_model #(
     real hsel, hdl, hls;
     real lsel, ldl, lls;
     real code3, code2, code1, code0;
-    wire test_mode = test - vss > (vdd - vss) / 2;
+    wire test_mode = `ABOVE_HALF(test, vdd, vss);
 
     // Take TCODE in test mode, else TRIM
     assign code3 = test_mode ? tcode3 : trim3;

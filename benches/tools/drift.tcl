@@ -42,10 +42,7 @@ proc run_deck {name temperature parameters} {
     close $channel
 
     puts "drift: running $name at $temperature C"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    return [figures::scan $log {skew_ns code_found}]
+    return [figures::simulate $deck $log {skew_ns code_found}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

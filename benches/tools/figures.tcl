@@ -24,10 +24,28 @@ proc figures::scan {path names} {
             error "figure $name is printed $count times"
         }
         set value [lindex $values 1]
-        if {![string is double -strict $value]} {
+        if {![figures::finite $value]} {
             error "figure $name is '$value', not a number"
         }
         dict set result $name $value
     }
     return $result
+}
+
+# Tell whether a value is a finite number
+# Tcl takes nan and inf for doubles, and ngspice prints them for a broken
+# measure, so they are refused here.
+proc figures::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Run ngspice on a deck and collect the named figures from its log
+proc figures::simulate {deck log names} {
+    if {![file readable $deck]} {
+        error "no deck $deck"
+    }
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck, see $log: $message"
+    }
+    return [figures::scan $log $names]
 }

@@ -12,18 +12,13 @@ set block_figures {
     tbuf    {tbuf_rise_ns tbuf_fall_ns}
 }
 
-# Tell whether a value is a finite number
-proc is_number {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # Return the larger error of the two edges, in percent of the transistors
 proc delay_error {model_rise model_fall transistor_rise transistor_fall} {
     set worst 0.0
     foreach edge {rise fall} model [list $model_rise $model_fall] \
             transistor [list $transistor_rise $transistor_fall] {
         foreach value [list $model $transistor] {
-            if {![is_number $value]} {
+            if {![figures::finite $value]} {
                 error "the $edge delay '$value' is not a number"
             }
         }
@@ -67,13 +62,7 @@ proc run_deck {name names} {
     set log [file join $env(SIGNOFF_DIR) $name.log]
 
     puts "model: running the $name deck"
-    if {![file readable $deck]} {
-        error "no deck $deck"
-    }
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name, see $log: $message"
-    }
-    return [figures::scan $log $names]
+    return [figures::simulate $deck $log $names]
 }
 
 # Compile the model with its testbench, run it and return its delays
@@ -85,7 +74,7 @@ proc run_model {parameters} {
 
     set command [list iverilog -g2012 -Wall -o $vvp]
     foreach {name value} $parameters {
-        if {![is_number $value]} {
+        if {![figures::finite $value]} {
             error "parameter $name is '$value', not a number"
         }
         lappend command -Pdelay_tb.$name=[format %.6g $value]

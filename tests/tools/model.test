@@ -138,6 +138,6 @@ test broken-header {a deck that cannot run fails} -body {
     exec env SIGNOFF_DIR=$scratch SIGNOFF_HEADER=[file join $scratch none.spice] \
         SIGNOFF_NETLIST=[file join $scratch none.spice] SIGNOFF_VDD=1.8 SIGNOFF_VDRV=3.3 \
         tclsh $script
-} -returnCodes error -match glob -result {*model: ngspice failed on select*}
+} -returnCodes error -match glob -result {*model: ngspice failed on *select.sp*}
 
 cleanupTests

@@ -94,6 +94,12 @@ test garbled {a garbled figure file fails} -body {
     exec tclsh $script [file join $root tests cases search_garbled.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
+test nan-skew {a skew of nan fails} -body {
+    set skews [ramp 7]
+    lset skews 7 nan
+    exec tclsh $script [write_figures $skews 7]
+} -returnCodes error -match glob -result {*skew_code7_ns is 'nan'*}
+
 test missing-file {a missing figure file fails} -body {
     exec tclsh $script [file join $scratch none.txt]
 } -returnCodes error -match glob -result {*no log file*}
