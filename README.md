@@ -87,4 +87,4 @@ CPU time of one run of each bench at tt (from `signoff sim` of that bench), and 
 | logic | 1 s | 1 |
 | flow | 107 s | 1 |
 
-The whole of `.ci/run` took 906 s of wall time on 8 cores, on a clean clone with an empty HOME, of which the sign-off run took 876 s for its rows and 28 s for its planted faults.
+The whole of `.ci/run` took 758 s of wall time on 8 cores, on a clean clone with an empty HOME, of which the sign-off run took 729 s for its rows and 26 s for its planted faults.
