@@ -5,8 +5,11 @@
 xdrv in vr vf vdd vss edge_drv
 
 * Couple across the isolation
-xca a vr sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF, top plate on the floating side
-xcb b vf sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matches xca
+* Two capacitors in series share the switch-node swing, because one alone would hold more than its 5 V rating.
+xca1 ma vr sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, two in series give about 100 fF
+xca2 a ma sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ top plate on the floating side
+xcb1 mb vf sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matches xca1
+xcb2 b mb sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ matches xca2
 
 * Turn edges into pulses
 xfm a b na pa nb pb fvdd fvss fmirror

@@ -38,13 +38,17 @@ xldnw vss vcc sky130_fd_pr__model__parasitic__diode_ps2dn area=2000 perim=180
 xlpw vss vcc sky130_fd_pr__model__parasitic__diode_pw2dn area=1225 perim=140
 
 * Bottom plates to substrate
-* The MIM model has no bottom-plate parasitic. Each met3 plate of 7.3 um by 7.3 um gives
-* 53 um2 at 12.37 aF/um2 and 29 um at 40.99 aF/um, from the kit's Magic extraction rules.
+* The MIM model has no bottom-plate parasitic. Each met3 plate of 10.3 um by 10.3 um gives
+* 106 um2 at 12.37 aF/um2 and 41 um at 40.99 aF/um, from the kit's Magic extraction rules.
 * The plates are inner nets of ls_core, reached by their flattened names.
-chvr xhls.vr vss 1.85f
-chvf xhls.vf vss 1.85f
-clvr xlls.vr vss 1.85f
-clvf xlls.vf vss 1.85f
+chvr xhls.vr vss 3.0f
+chvf xhls.vf vss 3.0f
+chma xhls.ma vss 3.0f
+chmb xhls.mb vss 3.0f
+clvr xlls.vr vss 3.0f
+clvf xlls.vf vss 3.0f
+clma xlls.ma vss 3.0f
+clmb xlls.mb vss 3.0f
 
 * Top-level wiring estimates
 cwho ho vss 15f  $ HO route to phdet and pad
