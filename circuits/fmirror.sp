@@ -10,23 +10,23 @@ xbcap fvss vb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=5.8 as=5.8 pd=
 
 * Sink current into A
 xnda a a fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1.2 mA at about 1.85 V, ss_cold
-xnoa na a fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ half of the diode in a pulse, longer L cuts the standing current
+xnoa na a fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1:1 with the diode, full-swing pulses at ff with the low supplies
 xkna na fvss fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper, about 50 uA
 
 * Source current out of A
 xcga pda vb a fvss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.2 mA with A near FVSS at ss_cold
 xpda pda pda fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.2 mA at about 2.1 V, ss_cold
-xpoa pa pda fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ half of the diode in a pulse, longer L cuts the standing current
+xpoa pa pda fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1:1 with the diode, full-swing pulses at ff with the low supplies
 xkpa pa fvdd fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper, about 100 uA, ends the tail after a VS ramp
 
 * Sink current into B
 xndb b b fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches A
-xnob nb b fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ matches A
+xnob nb b fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matches A
 xknb nb fvss fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches A
 
 * Source current out of B
 xcgb pdb vb b fvss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches A
 xpdb pdb pdb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches A
-xpob pb pdb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matches A
+xpob pb pdb fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches A
 xkpb pb fvdd fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matches A
 .ends fmirror
