@@ -2,23 +2,20 @@
 .subckt setreset na pa nb pb out fvdd fvss
 
 * Sense the supply level
-* The sensor PMOS sees FVDD less one NMOS threshold, so det rises only above one NMOS plus one PMOS threshold.
-xpu1 g1 fvss fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two in series feed about 0.5 uA
-xpu2 g fvss g1 fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second half of the feed
-xgd g g fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one NMOS threshold
-xsen det g fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor, beats the sink above the release level
-xsk det g fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink mirrors the feed, and is strong while g sits near FVDD
+* Two equal PMOS diodes, each in its own n-well, halve the supply. The sensor
+* NMOS and its poly load are sized so the sensor runs near its zero-temperature-
+* coefficient point, so the release level moves with process but little with temperature.
+xdv1 d d fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper half, about 0.1 uA
+xdv2 fvss fvss d d sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower half, same size
+xsn x1 d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor
+xld fvdd x1 fvss sky130_fd_pr__res_high_po_0p35 l=310  $ about 300 kOhm, release between 2.3 and 2.7 V over the corners
 
-* Hold reset through fast ramps
-* These gate capacitors outweigh the coupling from FVDD, so a fast ramp cannot lift det or porb early.
-xcg fvdd g fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ g to FVDD keeps the sensor off
-xcdet fvss det fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ det to FVSS
+* Hold reset through fast ramps and dips
+* x1 rides FVDD and porb rides FVSS on these gate capacitors, so a fast ramp holds reset and a dip of the supply sets it again.
 xcx1 fvdd x1 fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ x1 to FVDD
 xcpor fvss porb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ porb to FVSS
 
-* Release above two thresholds
-xpp1 x1 det fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, trip near one NMOS threshold
-xnp1 x1 det fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong against the weak PMOS
+* Release above the level
 xpp2 porb x1 fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four gates
 xnp2 porb x1 fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives four gates
 
