@@ -94,7 +94,7 @@ proc wave::expected_edges {input_edges power} {
             set pending [lrange $pending 2 end]
             set armed 0
             if {$level} {
-                lappend result $down 0
+                lappend result $down 0 $up
                 set level 0
             }
         }
@@ -106,7 +106,7 @@ proc wave::expected_edges {input_edges power} {
             }
         }
         if {$new != $level} {
-            lappend result $time $new
+            lappend result $time $new $time
             set level $new
         }
     }
@@ -123,9 +123,11 @@ proc wave::channel_errors {times output expected latency} {
     set missed 0
 
     # Windows after each expected change
+    # A change forced by a supply dip may come at any time until the supply is
+    # back, and the output may cross more than once while the supply is off.
     set windows {}
-    foreach {time level} $expected {
-        lappend windows [expr {$time}] [expr {$time + $latency}] $level
+    foreach {time level until} $expected {
+        lappend windows $time [expr {$until + $latency}] $level [expr {$until > $time}]
     }
 
     set count [llength $times]
@@ -136,6 +138,7 @@ proc wave::channel_errors {times output expected latency} {
     set in_window 0
     set window_end 0
     set window_level 0
+    set window_dip 0
     set previous_output [lindex $output 0]
 
     for {set i 0} {$i < $count} {incr i} {
@@ -147,7 +150,8 @@ proc wave::channel_errors {times output expected latency} {
                && $time >= [lindex $windows $window_index]} {
             set window_end [lindex $windows [expr {$window_index + 1}]]
             set window_level [lindex $windows [expr {$window_index + 2}]]
-            incr window_index 3
+            set window_dip [lindex $windows [expr {$window_index + 3}]]
+            incr window_index 4
             set in_window 1
             set crossings 0
             set in_wrong 0
@@ -160,7 +164,7 @@ proc wave::channel_errors {times output expected latency} {
             if {$time >= $window_end} {
                 set in_window 0
                 set expected_level $window_level
-                if {$crossings > 1} {
+                if {$crossings > 1 && !$window_dip} {
                     incr glitches [expr {($crossings - 1) / 2}]
                 }
                 if {$level != $expected_level} {

@@ -116,6 +116,18 @@ test power-cycle {an output must come up low after each power cycle} -body {
     list [dict get $figures errors] [dict get $wrong ho_errors]
 } -result {0 1}
 
+test power-dip {an output set before a supply dip may fall at any time in the dip and must come back low} -body {
+    set columns [base_columns]
+    dict set columns hin [steps 1.8 {0 0 10e-9 1 50e-9 0 55e-9 1 60e-9 0}]
+    dict set columns ho [steps 3.3 {0 0 13e-9 1 27e-9 0 28e-9 1 29e-9 0 58e-9 1 63e-9 0}]
+    dict set columns lin [steps 1.8 {0 0}]
+    dict set columns lo [steps 3.3 {0 0}]
+    set figures [check $columns -power {20e-9 35e-9} -hin_edges 4 -lin_edges 0]
+    set back_high [check [dict set columns ho [steps 3.3 {0 0 13e-9 1 27e-9 0 38e-9 1 53e-9 0 58e-9 1 63e-9 0}]] -power {20e-9 35e-9} -hin_edges 4 -lin_edges 0]
+    set early [check [dict set columns ho [steps 3.3 {0 0 13e-9 1 17e-9 0 58e-9 1 63e-9 0}]] -power {20e-9 35e-9} -hin_edges 4 -lin_edges 0]
+    list [dict get $figures errors] [dict get $back_high ho_errors] [dict get $early ho_errors]
+} -result {0 1 1}
+
 test dead-stimulus {a stimulus with the wrong edge count fails} -body {
     check [base_columns] -hin_edges 4 -lin_edges 2
 } -returnCodes error -match glob -result {*hin has 2 effective edges*}
