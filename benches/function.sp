@@ -37,5 +37,6 @@ vvs vs_src 0 pwl(0 0
 + 250n 0 {250n+ramp} 5 260n 5 {260n+ramp} 0)
 
 .tran 100p 290n
+.include stress.sp
 .include wave.sp
 .end

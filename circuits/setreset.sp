@@ -2,13 +2,14 @@
 .subckt setreset na pa nb pb out fvdd fvss
 
 * Sense the supply level
-* Two equal PMOS diodes, each in its own n-well, halve the supply. The sensor
-* NMOS and its poly load are sized so the sensor runs near its zero-temperature-
-* coefficient point, so the release level moves with process but little with temperature.
-xdv1 d d fvdd fvdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper half, about 0.1 uA
-xdv2 fvss fvss d d sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower half, same size
+* Two equal NMOS diodes in the floating p-well divide the supply, the upper one
+* lifted by body effect, so the divider errs towards reset at a low supply. The
+* sensor NMOS and its poly load are sized so the sensor runs near its
+* zero-temperature-coefficient point, and the release level moves mostly with process.
+xdv1 fvdd fvdd d fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper, about 0.1 uA
+xdv2 d d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower, same size
 xsn x1 d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor
-xld fvdd x1 fvss sky130_fd_pr__res_high_po_0p35 l=310  $ about 300 kOhm, release between 2.3 and 2.7 V over the corners
+xld fvdd x1 fvss sky130_fd_pr__res_high_po_0p35 l=600  $ about 570 kOhm
 
 * Hold reset through fast ramps and dips
 * x1 rides FVDD and porb rides FVSS on these gate capacitors, so a fast ramp holds reset and a dip of the supply sets it again.
