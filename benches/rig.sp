@@ -27,3 +27,11 @@ xdut hin lin ho lo vb vs vcc vdd 0 test tpulse tcode3 tcode2 tcode1 tcode0
 cho ho vs 1p
 clo lo 0 1p
 xsign sign 0 0 vtb vtb sign_load sky130_fd_sc_hd__inv_1
+
+* Middle plates of the coupling pairs
+* Only the two capacitors of a pair reach MA and MB, so the operating point
+* starts each at half the voltage across its pair, the split that the equal
+* leakage of two equal capacitors holds in silicon. With HIN and LIN low, VR
+* rests at VSS, VF at VDD and A and B about 0.7 V above their floating ground.
+.ic v(xdut.xhls.ma)=0.35 v(xdut.xhls.mb)={(vdd+0.7)/2}
+.ic v(xdut.xlls.ma)=0.35 v(xdut.xlls.mb)={(vdd+0.7)/2}
