@@ -27,6 +27,7 @@ vvs vs_src 0 pwl(0 0 45n 0 45.5n 5)
 .meas tran tpd_rise_ns param='max(rise_low,rise_high)*1e9'
 .meas tran tpd_fall_ns param='max(fall_low,fall_high)*1e9'
 
+.save all
 .include stress.sp
 
 .control
