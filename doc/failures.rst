@@ -56,21 +56,56 @@ Outputs missed edges after power-up
 HO came up set after a quick restart
    The first startup bench kept the supplies off for only 200 ns between
    cases. With the bench's 100 ns bootstrap time constant they fell only to
-   about 0.3 V, the mirror bias held its charge, and at ff_hot with the
-   inputs held high the high-side latch came up set. The bench now keeps the
-   supplies off for 3 us, so every ramp starts from zero as the start-up row
-   intends, and the quick restart stays an open item of the design.
+   about 0.3 V, and at ff_hot with the inputs held high the high-side latch
+   came up set. The detector node of the reset sat on a capacitor to FVSS, so
+   after the dip it still read a good supply. A poly resistor that emptied
+   that node fixed the dips to 0.3 V and 1 V, but the release level of the
+   threshold chain ran from 2.0 V (ff_hot) to 2.78 V (ss_cold), so a dip to
+   2 V at ff_hot did not reset. The reset is now a level detector whose
+   sensor runs near its zero-temperature-coefficient point, with a release
+   level between 2.26 V and 2.73 V over the five corners, and the startup
+   bench dips the supplies to 0.3, 1 and 2 V.
 
 Coupling capacitor voltage
-   The top plates rest 0.6 to 0.85 V above VS, so a capacitor holds up to
-   5.85 V at ss_cold, over the 0 to 5 V range of the kit's MIM model. The
-   cmti bench now prints it, and the fix (a series pair, or a plate swing
-   that follows VS) is open.
+   The top plates rest 0.6 to 0.85 V above VS, so one capacitor held up to
+   5.85 V at ss_cold, over the 0 to 5 V range of the kit's MIM model. Each
+   side is now a series pair of 10 um by 10 um capacitors, each of which
+   holds at most 3.03 V.
 
 Plate drivers above their supply
-   The switch-node current through the capacitors pushes the 1.8 V plate
-   drivers to 2.05 V at ff_hot. The cmti bench now prints it, and the fix is
-   open.
+   The switch-node current through the capacitors pushed the 1.8 V plate
+   drivers to 2.05 V at ff_hot. Thick-oxide cascodes now sit between the
+   plates and the 1.8 V devices, whose drains stay at most 1.72 V.
+
+Reset lost at ff with the low supplies
+   At ff, 125 C, with VDD at 1.62 V and the driver supplies at 2.97 V, PA
+   peaked at 1.1 to 1.4 V against the reset decoder's trip, and a 10 ns
+   pulse set HO and LO without resetting either. The mirror outputs were
+   half the diode's width at a longer length, which cut the pulse current to
+   less than half. They now mirror 1:1 at the diode's length, and every pulse
+   swings over 92 % of the driver supply at that crossing. The standing
+   current of the mirror outputs rose with it, and the supply row went from
+   47 uA to about 80 uA.
+
+Weaker decoder pull-ups
+   Lengthening the PMOS that PA and PB drive in the decoders to 4 um, so they
+   would fight the NMOS stack less, added gate load and cut the PB pulse from
+   2.0 V to 1.7 V at tt. The change was dropped.
+
+Divider well on the substrate
+   A divider of two PMOS diodes, the lower one in its own n-well, cannot sit
+   in the floating deep n-well, where every n-well is FVDD. Outside it, its
+   well capacitance to the substrate would pull the divider node down on a
+   rising VS ramp and reset the latch with HO high. With both PMOS in the
+   FVDD well, the lower one's body effect kept the divider from dividing at
+   a low supply, and the reset released at 1.65 V at ff_cold. The divider is
+   now two NMOS diodes in the floating p-well, whose body effect errs
+   towards reset at a low supply.
+
+Middle plates with no DC path
+   The operating point was singular at the middle plates of the coupling
+   pairs, and ngspice fell back to a transient operating point. The benches
+   now start each middle plate at half its pair's voltage with ``.ic``.
 
 Delay line
 ----------
