@@ -10,9 +10,11 @@ all: build
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/crossings.mk
+include mk/layout.mk
 
 # Build every view from source
-build: logic
+build: logic layout
 
 # Run the main function at the typical corner
 operation: build

@@ -17,15 +17,4 @@ xfm a b na pa nb pb fvdd fvss fmirror
 * Decode and hold
 xsr na pa nb pb out fvdd fvss setreset
 
-* Estimate wire loads
-* These capacitors are routing estimates, not devices.
-cwvr vr vss 3f
-cwvf vf vss 3f
-cwa a fvss 5f
-cwb b fvss 5f
-cwna na fvss 2f
-cwpa pa fvss 2f
-cwnb nb fvss 2f
-cwpb pb fvss 2f
-cwout out fvss 2f
 .ends ls_core
