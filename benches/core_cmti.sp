@@ -39,7 +39,7 @@ xdnw 0 vb sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw
 * Latch state after power-on reset
 * The operating point alone can settle either way, so the deck starts from
 * the state that the power-on reset leaves.
-.ic v(xdut.xsr.q)=0 v(xdut.xsr.qb)={vdrv}
+.ic v(xdut.xsr_q)=0 v(xdut.xsr_qb)={vdrv}
 
 * Middle plates of the coupling pairs
 * Only the two capacitors of a pair reach MA and MB, so each starts at half

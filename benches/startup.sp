@@ -71,8 +71,8 @@ vvs vs_src 0 0
 * Latch offset towards set
 * An extra 5 fF from q to the floating supply makes each latch favour set, so
 * only the power-on reset can bring it up reset.
-coffh xdut.xhls.xsr.q vb 5f
-coffl xdut.xlls.xsr.q vcc 5f
+coffh xdut.xhls.xsr_q vb 5f
+coffl xdut.xlls.xsr_q vcc 5f
 
 .tran 100n 1075u
 .include wave.sp

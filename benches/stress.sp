@@ -5,8 +5,8 @@ bcapa1 cap_a1 0 v=abs(v(xdut.xhls.ma)-v(xdut.xhls.vr))  $ probe, drives nothing
 bcapa2 cap_a2 0 v=abs(v(xdut.xhls.a)-v(xdut.xhls.ma))  $ probe, drives nothing
 bcapb1 cap_b1 0 v=abs(v(xdut.xhls.mb)-v(xdut.xhls.vf))  $ probe, drives nothing
 bcapb2 cap_b2 0 v=abs(v(xdut.xhls.b)-v(xdut.xhls.mb))  $ probe, drives nothing
-bvdsp vds_p 0 v=max(abs(v(vdd)-v(xdut.xhls.xdrv.pr)),abs(v(vdd)-v(xdut.xhls.xdrv.pf)))  $ probe, drives nothing
-bvdsn vds_n 0 v=max(abs(v(xdut.xhls.xdrv.nr)),abs(v(xdut.xhls.xdrv.nf)))  $ probe, drives nothing
+bvdsp vds_p 0 v=max(abs(v(vdd)-v(xdut.xhls.xdrv_pr)),abs(v(vdd)-v(xdut.xhls.xdrv_pf)))  $ probe, drives nothing
+bvdsn vds_n 0 v=max(abs(v(xdut.xhls.xdrv_nr)),abs(v(xdut.xhls.xdrv_nf)))  $ probe, drives nothing
 .save v(hin) v(ho) v(vs) v(cap_a1) v(cap_a2) v(cap_b1) v(cap_b2) v(vds_p) v(vds_n)
 .meas tran cap_a1_max max v(cap_a1)
 .meas tran cap_a2_max max v(cap_a2)

@@ -16,5 +16,5 @@ cboot vb vs 100n
 * Decks that start powered begin from the state that the power-on reset
 * leaves, because the operating point alone can settle either way. The
 * startup and operation benches ramp the supplies and show the reset itself.
-.ic v(xdut.xhls.xsr.q)=0 v(xdut.xhls.xsr.qb)={vdrv}
-.ic v(xdut.xlls.xsr.q)=0 v(xdut.xlls.xsr.qb)={vdrv}
+.ic v(xdut.xhls.xsr_q)=0 v(xdut.xhls.xsr_qb)={vdrv}
+.ic v(xdut.xlls.xsr_q)=0 v(xdut.xlls.xsr_qb)={vdrv}

@@ -29,26 +29,14 @@ xlbf lls lo vcc vss tbuf
 xpd ho lo test sign vcc vdd vss phdet
 
 * High-side well junctions
-* Planned floating well of 50 um by 40 um, its p-well 35 um by 35 um.
-xhdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=2000 perim=180
-xhpw vs vb sky130_fd_pr__model__parasitic__diode_pw2dn area=1225 perim=140
+* Drawn floating well of 9641 um2 with a 406 um edge, its p-well 8677 um2 with a 567 um edge.
+* The bottom plates' capacitance to the substrate comes with the extracted core.
+xhdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=9641 perim=406
+xhpw vs vb sky130_fd_pr__model__parasitic__diode_pw2dn area=8677 perim=567
 
 * Low-side well junctions
-xldnw vss vcc sky130_fd_pr__model__parasitic__diode_ps2dn area=2000 perim=180
-xlpw vss vcc sky130_fd_pr__model__parasitic__diode_pw2dn area=1225 perim=140
-
-* Bottom plates to substrate
-* The MIM model has no bottom-plate parasitic. Each met3 plate of 10.3 um by 10.3 um gives
-* 106 um2 at 12.37 aF/um2 and 41 um at 40.99 aF/um, from the kit's Magic extraction rules.
-* The plates are inner nets of ls_core, reached by their flattened names.
-chvr xhls.vr vss 3.0f
-chvf xhls.vf vss 3.0f
-chma xhls.ma vss 3.0f
-chmb xhls.mb vss 3.0f
-clvr xlls.vr vss 3.0f
-clvf xlls.vf vss 3.0f
-clma xlls.ma vss 3.0f
-clmb xlls.mb vss 3.0f
+xldnw vss vcc sky130_fd_pr__model__parasitic__diode_ps2dn area=9641 perim=406
+xlpw vss vcc sky130_fd_pr__model__parasitic__diode_pw2dn area=8677 perim=567
 
 * Top-level wiring estimates
 cwho ho vss 15f  $ HO route to phdet and pad

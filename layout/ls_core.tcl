@@ -117,6 +117,9 @@ set inner {
     xsr  {d x1 porb nai nbi setb s1 s2 rstb r1 q qb q1 b1 b2}
 }
 
+# Inner nets of the core, labelled so the own extraction keeps their names
+set core_nets {a b na pa nb pb}
+
 # Body rails of the rows
 set edge_rails {n vss p vdd}
 set float_rails {n fvss p fvdd u fvss}
@@ -338,7 +341,7 @@ proc compare_units {span rowname a b} {
 # net that reaches two rows joins its tracks with a metal2 link, and a net
 # that leaves the block runs out past the rows on metal2.
 proc build_block {rows y0 exits rails} {
-    global track_pitch wire pairs device device_gap inner segment_pitch
+    global track_pitch wire pairs device device_gap inner core_nets segment_pitch
 
     # Place the rows and collect their straps
     set placed [dict create]
@@ -627,6 +630,7 @@ proc build_block {rows y0 exits rails} {
             dict for {instance nets} $inner {
                 if {$net in $nets} {name_wire ${instance}_$net $lo $yt}
             }
+            if {$net in $core_nets} {name_wire $net $lo $yt}
         }
     }
 
@@ -746,6 +750,8 @@ foreach net {vr vf} name {xca1 xcb1} {
     wire metal3 $x $y $x $yjog $plate_wire
     wire metal3 $x $yjog $px $yjog $plate_wire
     wire metal3 $px $yjog $px $yend $plate_wire
+    box values [i [expr {$px - 0.1}]] [i [expr {$yjog + 0.5}]] [i [expr {$px + 0.1}]] [i [expr {$yjog + 0.7}]]
+    label $net c metal3
     puts [format "ls_core: %s plate route %.2f um on metal3" $net \
         [expr {$yjog - $y + abs($px - $x) + $yend - $yjog}]]
 }
@@ -758,6 +764,8 @@ foreach lower {xca1 xcb1} upper {xca2 xcb2} {
     rect via3 [expr {$px - 0.4}] [expr {$ygap - 0.4}] [expr {$px + 0.4}] [expr {$ygap + 0.4}]
     lassign [dict get $plate $upper] px2 py2
     wire metal3 $px $ygap $px [expr {$py2 - $half + 0.4}] $plate_wire
+    box values [i [expr {$px - 0.1}]] [i [expr {$ygap + 0.5}]] [i [expr {$px + 0.1}]] [i [expr {$ygap + 0.7}]]
+    label [expr {$lower eq "xca1" ? "ma" : "mb"}] c metal3
 }
 
 # Build the floating block in its deep n-well

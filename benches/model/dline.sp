@@ -30,9 +30,9 @@ xls8 dl8 ls8 vdd 0 fvdd 0 ls_core
 xls15 dl15 ls15 vdd 0 fvdd 0 ls_core
 
 * Start the latches reset
-.ic v(xls0.xsr.q)=0 v(xls0.xsr.qb)={vdrv}
-.ic v(xls8.xsr.q)=0 v(xls8.xsr.qb)={vdrv}
-.ic v(xls15.xsr.q)=0 v(xls15.xsr.qb)={vdrv}
+.ic v(xls0.xsr_q)=0 v(xls0.xsr_qb)={vdrv}
+.ic v(xls8.xsr_q)=0 v(xls8.xsr_qb)={vdrv}
+.ic v(xls15.xsr_q)=0 v(xls15.xsr_qb)={vdrv}
 
 .tran 100p 35n
 

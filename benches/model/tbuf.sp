@@ -17,7 +17,7 @@ xbf ls ho fvdd 0 tbuf
 cho ho 0 1p
 
 * Start the latch reset
-.ic v(xls.xsr.q)=0 v(xls.xsr.qb)={vdrv}
+.ic v(xls.xsr_q)=0 v(xls.xsr_qb)={vdrv}
 
 .tran 100p 35n
 
