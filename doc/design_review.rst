@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and hand calculation. Each
 finding below was shown with a failing case, and the plan was corrected. No
 limit of the specification was eased. The second table holds the cases of a
 later review of the plan and the specification, each checked here by the
-shortest simulation that shows it.
+shortest simulation that shows it. The third holds the faults of the first
+schematic and of its crossed corners, and the fourth the review of the plan
+changes that fixed them, made by reading and hand calculation before the core
+was drawn.
 
 First review
 ------------
@@ -127,10 +130,125 @@ Second review
    * - S3
      - Found while running S1. The supplies fall to about 0.3 V and ramp
        again within 200 ns with the inputs held high. At ff_hot the latch of
-       the high side came up set, because the reset had not seen a low enough
-       supply and the mirror bias still held charge.
+       the high side came up set, because the reset's detector node sat on a
+       capacitor and still read a good supply after the dip. HO high while
+       LO is on is shoot-through of the bridge.
+     - high
+     - The reset is a level detector with no memory of the supply (see C4).
+     - ``startup`` with dips to 0.3, 1 and 2 V for 200 ns, each with HIN and
+       with LIN held high, at every corner.
+
+Faults of the first schematic
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 125 C, VDD 1.62 V and driver supplies 2.97 V, resistors and
+       capacitors low, a 10 ns pulse set HO and LO but reset neither, so both
+       switches of the bridge stayed on. PA peaked at about 1.1 V against a
+       reset trip of about 1.1 V. The same crossing failed at -40 C.
+     - high
+     - The mirror outputs copy their diodes 1:1 at the diode's length. Every
+       pulse now swings over 92 % of the driver supply at that crossing on
+       the schematic, and over 82 % on the extracted core.
+     - ``pulse_10ns_ff_low_supply``, ``pulse_swing_ff_low_supply``,
+       ``delay_rise_ff_low_supply``, ``delay_fall_ff_low_supply`` and
+       ``cmti_ff_low_supply`` at ff_cold and ff_hot with both supplies low,
+       and ``pulse_swing`` at every corner.
+   * - C2
+     - One coupling capacitor held up to 5.85 V (ss_cold, 10 V/ns), over the
+       0 to 5.0 V of the MiM capacitor in the SkyWater PDK documentation
+       (device details).
      - medium
-     - None yet. The datasheet asks for 3 us off before a restart, and the
-       startup bench ramps from a discharged supply. A reset that also
-       waits for the bias to settle would cover it.
-     - Open. No bench covers a restart from a partly discharged supply.
+     - A series pair of 10 um by 10 um capacitors on each side. Each holds
+       half the swing.
+     - ``cap_voltage`` (cmti at 10 and 20 V/ns), ``cap_voltage_delay``,
+       ``cap_voltage_function`` and ``cap_voltage_dwell`` at every corner.
+   * - C3
+     - The 1.8 V plate drivers reached 2.05 V at ff at 10 V/ns, 2.33 V at
+       50 V/ns, over the 1.95 V VDS of the 1.8 V FETs in the same
+       documentation.
+     - medium
+     - Thick-oxide cascodes between each plate and its 1.8 V drivers.
+     - ``plate_driver_voltage`` (cmti at 10 and 20 V/ns),
+       ``plate_driver_voltage_delay`` and ``plate_driver_voltage_function``
+       at every corner.
+   * - C4
+     - S3, and a dip to 2 V: the first fix (a resistor that empties the
+       detector node) reset after dips to 0.3 and 1 V, but its release level
+       ran from 2.0 V at ff_hot to 2.78 V at ss_cold, so a dip to 2 V at
+       ff_hot kept the latch set.
+     - high
+     - A divider of two NMOS diodes in the floating p-well drives an NMOS
+       sensor against a poly load, sized near the sensor's
+       zero-temperature-coefficient current. Its release level runs from
+       2.26 V (ff_hot) to 2.73 V (ss_cold) in block runs on the schematic.
+     - ``startup`` with the six dips at every corner.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossings`` runs the pulse, delay, cmti, startup and skew benches at
+18 crossings of the specification's ranges beyond the five locked corners:
+ss at both temperatures with both supplies high, ff at both temperatures with
+both supplies low, sf and fs at both temperatures and both supply ends, ss
+with low resistors and capacitors and ff with high ones at both
+temperatures, and tt with one supply low and the other high. Before the fix
+of C1, ff with both supplies low failed the pulse, delay and cmti benches at
+both temperatures, which is now kept as rows of the sign-off.
+
+The sweep of the pulse, delay and cmti benches on the schematic of the fixed
+core (before the core was drawn) met every row at all 18 crossings: no
+missed edge, no cmti error at 10 or 20 V/ns, pulse swing at least 92.5 %
+(ff_hot with both supplies low), delay at most 3.22 ns rising (sf_hot, low
+supplies) and 3.38 ns falling (fs_hot, low supplies), at most 3.11 V on one
+coupling capacitor (fs_cold, high supplies) and at most 1.75 V on a 1.8 V
+plate driver (sf_hot, high supplies, 20 V/ns).
+
+Review of the plan changes
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first level detector divided the supply with two PMOS diodes, the
+       lower one in an n-well of its own. Inside the deep n-well every n-well
+       is FVDD, so that well sits on the substrate, and its capacitance pulls
+       the divider node down by about 2.5 V on a rising VS ramp. The reset
+       then clears the latch with HO high.
+     - high
+     - The divider is two NMOS diodes in the floating p-well, so no detector
+       node faces the substrate.
+     - ``cmti`` with HO high at 10 and 20 V/ns, ``function`` and
+       ``core_cmti`` at every corner.
+   * - P2
+     - Nothing but the two capacitors reaches the middle plate of a pair, so
+       the operating point is singular and the simulated stress depends on
+       how the simulator settles it.
+     - low
+     - The benches start each middle plate at half its pair's voltage with
+       ``.ic``, which is the split that the equal leakage of two equal
+       capacitors holds in silicon.
+     - ``dwell`` (100 us at VS = 5 V): ``middle_plate_drift`` and
+       ``cap_voltage_dwell`` at every corner.
+
+The same review found sound the capacitor sizes and the middle plate's
+parasitic, the cascoded drivers' sag and recovery at 20 V/ns in both plate
+states, the recovery of the 1:1 mirror pulses inside 2 ns at ss_cold, the
+release level of the detector over the corners and its crossing with the
+low resistor corner, and the supply and delay budgets.
