@@ -10,6 +10,7 @@ expand
 extract do local
 extract no resistance
 extract do aliases
+extract path build/layout
 extract all
 ext2spice lvs
 ext2spice hierarchy off
