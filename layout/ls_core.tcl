@@ -40,8 +40,8 @@ set devices {
     xpob  pfet_g5v0d10v5    20    0.5   4   pb    pdb   fvdd  fvdd
     xkpb  nfet_g5v0d10v5    0.42  1     1   pb    fvdd  fvss  fvss
 
-    xdv1  nfet_g5v0d10v5    0.42  20    1   fvdd  fvdd  d     fvss
-    xdv2  nfet_g5v0d10v5    0.42  20    1   d     d     fvss  fvss
+    xdv1  nfet_g5v0d10v5    0.42  2     1   fvdd  fvdd  d     fvss
+    xdv2  nfet_g5v0d10v5    0.42  2     1   d     d     fvss  fvss
     xsn   nfet_g5v0d10v5    0.42  1     1   x1    d     fvss  fvss
     xld   res_high_po_0p35  0.35  600   20  fvdd  -     x1    fvss
     xcx1  pfet_g5v0d10v5    2     2     1   fvdd  x1    fvdd  fvdd
