@@ -74,6 +74,9 @@ vvs vs_src 0 0
 coffh xdut.xhls.xsr_q vb 5f
 coffl xdut.xlls.xsr_q vcc 5f
 
-.tran 100n 1075u
+* Limit the step to 500 ns only
+* Every supply and input corner is a breakpoint, so the edges keep their fine
+* steps, and the long quiet stretches of the 1 ms ramp cost little.
+.tran 500n 1075u
 .include wave.sp
 .end
