@@ -189,9 +189,11 @@ Faults of the first schematic
      - high
      - A divider of two NMOS diodes in the floating p-well drives an NMOS
        sensor against a poly load, sized near the sensor's
-       zero-temperature-coefficient current. Its release level runs from
-       2.26 V (ff_hot) to 2.73 V (ss_cold) in block runs on the schematic.
-     - ``startup`` with the six dips at every corner.
+       zero-temperature-coefficient current. The diodes are short, so the
+       divider follows a falling supply on the drawn core too.
+     - ``startup`` with the six dips, and ``reset_release`` (at most 2.85 V)
+       and ``reset_trip`` (at least 2.1 V) of the reset bench, at every
+       corner.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -206,12 +208,14 @@ of C1, ff with both supplies low failed the pulse, delay and cmti benches at
 both temperatures, which is now kept as rows of the sign-off.
 
 The sweep of the pulse, delay and cmti benches on the schematic of the fixed
-core (before the core was drawn) met every row at all 18 crossings: no
-missed edge, no cmti error at 10 or 20 V/ns, pulse swing at least 92.5 %
-(ff_hot with both supplies low), delay at most 3.22 ns rising (sf_hot, low
-supplies) and 3.38 ns falling (fs_hot, low supplies), at most 3.11 V on one
-coupling capacitor (fs_cold, high supplies) and at most 1.75 V on a 1.8 V
-plate driver (sf_hot, high supplies, 20 V/ns).
+core, before the core was drawn, met every row at all 18 crossings. The same
+sweep on the drawn core (its own extraction, ``make crossings``) also met
+every row: no missed edge, no cmti error at 10 or 20 V/ns, a pulse swing of
+at least 73.8 % of the driver supply (ff_hot with both supplies low), a delay
+of at most 4.10 ns rising (ss_hot with low resistors and capacitors) and
+4.11 ns falling (fs_hot with the low supplies), at most 3.12 V on one
+coupling capacitor (fs_cold with the high supplies) and at most 1.74 V on a
+1.8 V plate driver (sf_hot with the high supplies, 20 V/ns).
 
 Review of the plan changes
 --------------------------
