@@ -156,9 +156,10 @@ Faults of the first schematic
        switches of the bridge stayed on. PA peaked at about 1.1 V against a
        reset trip of about 1.1 V. The same crossing failed at -40 C.
      - high
-     - The mirror outputs copy their diodes 1:1 at the diode's length. Every
-       pulse now swings over 92 % of the driver supply at that crossing on
-       the schematic, and over 82 % on the extracted core.
+     - The mirror outputs copy their diodes 1:1 at the diode's length. At
+       that crossing every pulse swings over 92 % of the driver supply on the
+       schematic and over 73 % on the drawn core, against decoder trips below
+       60 %.
      - ``pulse_10ns_ff_low_supply``, ``pulse_swing_ff_low_supply``,
        ``delay_rise_ff_low_supply``, ``delay_fall_ff_low_supply`` and
        ``cmti_ff_low_supply`` at ff_cold and ff_hot with both supplies low,
