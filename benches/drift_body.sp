@@ -7,20 +7,21 @@
 * The search run fuses the code it finds. The runs at the other temperatures
 * apply that code through the forced inputs and skip the search.
 .include fuses.sp
-.param vdd=1.8 vdrv=3.3 search=1 edge_at=400n
+.param vdd=1.8 vdrv=3.3 search=1 edge_at=340n tck_cycles=32
 
 * Tester sequence
 * As in the skew bench, with test mode entered only in the search run. The
-* other runs switch HIN and LIN at once.
+* other runs switch HIN and LIN as soon as the first TCK edge has reset the
+* sequencer, because their code is forced at the operating point.
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-vtest test_src 0 pwl(0 0 10n 0 10.1n {search*vdd} 380n {search*vdd} 380.1n 0)
-vstart start_src 0 pwl(0 0 30n 0 30.1n {vdd})
+vtest test_src 0 pwl(0 0 10n 0 10.1n {search*vdd} 320n {search*vdd} 320.1n 0)
+vstart start_src 0 pwl(0 0 10n 0 10.1n {vdd})
 vhin hin_src 0 pwl(0 0 {edge_at} 0 {edge_at+0.1n} {vdd})
 vlin lin_src 0 pwl(0 0 {edge_at} 0 {edge_at+0.1n} {vdd})
 vvs vs_src 0 0
 
-.tran 300p {edge_at+15n}
-.save v(ho) v(lo) v(vs)
+.tran 300p {edge_at+10n}
+.save v(ho) v(lo)
 
 * Measure
 .meas tran ho_rise when v(ho)={vdrv/2} rise=1 from={edge_at-5n}

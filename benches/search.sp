@@ -4,31 +4,32 @@ Skew at every code and the test-mode search
 .include rig.sp
 .include supplies.sp
 .include tester.sp
-.param vdd=1.8 vdrv=3.3
+.param vdd=1.8 vdrv=3.3 tck_cycles=3 tck_restart=512n tck_recycles=29
 
 * Code sweep
-* TRIM steps through codes 0 to 15 every 40 ns, and HIN and LIN rise together
-* 10 ns after each step and fall 15 ns later.
+* TRIM steps through codes 0 to 15 every 30 ns, and HIN and LIN rise together
+* 10 ns after each step and fall 10 ns later. TRIM returns to 0 at 500 ns.
 xdtrim3 trim3_src 0 0 vtb vtb trim3 sky130_fd_sc_hd__buf_2
 xdtrim2 trim2_src 0 0 vtb vtb trim2 sky130_fd_sc_hd__buf_2
 xdtrim1 trim1_src 0 0 vtb vtb trim1 sky130_fd_sc_hd__buf_2
 xdtrim0 trim0_src 0 0 vtb vtb trim0 sky130_fd_sc_hd__buf_2
-vtrim0 trim0_src 0 pulse(0 {vdd} 60n 0.1n 0.1n 39.9n 80n)
-vtrim1 trim1_src 0 pulse(0 {vdd} 100n 0.1n 0.1n 79.9n 160n)
-vtrim2 trim2_src 0 pulse(0 {vdd} 180n 0.1n 0.1n 159.9n 320n)
-vtrim3 trim3_src 0 pulse(0 {vdd} 340n 0.1n 0.1n 319.9n 640n)
-vhin hin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 15n 40n 16)
-vlin lin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 15n 40n 16)
+vtrim0 trim0_src 0 pulse(0 {vdd} 50n 0.1n 0.1n 29.9n 60n 8)
+vtrim1 trim1_src 0 pulse(0 {vdd} 80n 0.1n 0.1n 59.9n 120n 4)
+vtrim2 trim2_src 0 pulse(0 {vdd} 140n 0.1n 0.1n 119.9n 240n 2)
+vtrim3 trim3_src 0 pulse(0 {vdd} 260n 0.1n 0.1n 239.9n 480n 1)
+vhin hin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 10n 30n 16)
+vlin lin_src 0 pulse(0 {vdd} 30n 0.1n 0.1n 10n 30n 16)
 
 * Tester sequence
-* Reset, enter test mode after the sweep and start the search.
+* Reset, then enter test mode with start high after the sweep. TCK runs for
+* the reset and again from 512 ns until the search is done at 792 ns.
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-vtest test_src 0 pwl(0 0 680n 0 680.1n {vdd})
-vstart start_src 0 pwl(0 0 700n 0 700.1n {vdd})
+vtest test_src 0 pwl(0 0 510n 0 510.1n {vdd})
+vstart start_src 0 pwl(0 0 510n 0 510.1n {vdd})
 vvs vs_src 0 0
 
-.tran 300p 1050n
-.save v(ho) v(lo) v(vs) v(tcode3) v(tcode2) v(tcode1) v(tcode0) v(tpulse) v(done) v(sign)
+.tran 300p 805n
+.save v(ho) v(lo) v(tcode3) v(tcode2) v(tcode1) v(tcode0) v(done)
 
 * Sweep skews
 .meas tran ho1 when v(ho)={vdrv/2} rise=1
@@ -81,11 +82,11 @@ vvs vs_src 0 0
 .meas tran skew_code15_ns param='(lo16-ho16)*1e9'
 
 * Found code
-.meas tran tcode3_v find v(tcode3) at=1040n
-.meas tran tcode2_v find v(tcode2) at=1040n
-.meas tran tcode1_v find v(tcode1) at=1040n
-.meas tran tcode0_v find v(tcode0) at=1040n
-.meas tran done_v find v(done) at=1040n
+.meas tran tcode3_v find v(tcode3) at=800n
+.meas tran tcode2_v find v(tcode2) at=800n
+.meas tran tcode1_v find v(tcode1) at=800n
+.meas tran tcode0_v find v(tcode0) at=800n
+.meas tran done_v find v(done) at=800n
 .meas tran code_found param='8*(tcode3_v>vdd/2 ? 1 : 0) + 4*(tcode2_v>vdd/2 ? 1 : 0) + 2*(tcode1_v>vdd/2 ? 1 : 0) + (tcode0_v>vdd/2 ? 1 : 0)'
 .meas tran search_done param='done_v>vdd/2 ? 1 : 0'
 

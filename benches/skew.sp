@@ -5,30 +5,38 @@ Skew after the test-mode search
 .include supplies.sp
 .include tester.sp
 .include fuses.sp
-.param vdd=1.8 vdrv=3.3 tcode_at=395n
+.param vdd=1.8 vdrv=3.3 tcode_at=335n tck_cycles=32
 
 * Tester sequence
-* Reset, enter test mode, start the search, leave test mode once it is done,
-* then switch HIN and LIN together with the fused code.
+* Reset, enter test mode with start high, stop TCK and leave test mode once
+* the search is done at 312 ns, then switch HIN and LIN together with the
+* fused code 20 ns later. Reset is held through the first TCK edge, because
+* the co-simulated flops start unknown and only a clock edge under reset
+* clears them.
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-vtest test_src 0 pwl(0 0 10n 0 10.1n {vdd} 380n {vdd} 380.1n 0)
-vstart start_src 0 pwl(0 0 30n 0 30.1n {vdd})
-vhin hin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
-vlin lin_src 0 pwl(0 0 400n 0 400.1n {vdd} 420n {vdd} 420.1n 0)
+vtest test_src 0 pwl(0 0 10n 0 10.1n {vdd} 320n {vdd} 320.1n 0)
+vstart start_src 0 pwl(0 0 10n 0 10.1n {vdd})
+vhin hin_src 0 pwl(0 0 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0)
+vlin lin_src 0 pwl(0 0 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0)
 vvs vs_src 0 0
 
-.tran 300p 432n
-.save v(ho) v(lo) v(vs) v(tpulse) v(done) v(sign)
+.tran 300p 370n
+.save v(ho) v(lo)
 
 * Measure
-* The first TPULSE runs at the mid-scale code, so it gives the untrimmed skew.
+* The first TPULSE runs at the mid-scale code, which holds until the first
+* decision 20 ns after TPULSE falls, so both of its edges give the untrimmed
+* skew.
 .meas tran ho_r1 when v(ho)={vdrv/2} rise=1
 .meas tran lo_r1 when v(lo)={vdrv/2} rise=1
+.meas tran ho_f1 when v(ho)={vdrv/2} fall=1
+.meas tran lo_f1 when v(lo)={vdrv/2} fall=1
 .meas tran ho_r5 when v(ho)={vdrv/2} rise=5
 .meas tran lo_r5 when v(lo)={vdrv/2} rise=5
 .meas tran ho_f5 when v(ho)={vdrv/2} fall=5
 .meas tran lo_f5 when v(lo)={vdrv/2} fall=5
 .meas tran skew_untrimmed_ns param='abs(lo_r1-ho_r1)*1e9'
+.meas tran skew_untrimmed_fall_ns param='abs(lo_f1-ho_f1)*1e9'
 .meas tran skew_rise_ns param='abs(lo_r5-ho_r5)*1e9'
 .meas tran skew_fall_ns param='abs(lo_f5-ho_f5)*1e9'
 .meas tran skew_signed_untrimmed_ns param='(lo_r1-ho_r1)*1e9'

@@ -56,14 +56,14 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set env(ROOT) $root
 
     if {[catch {
-        set search [run_deck search 27 {search 1 force_select 0 edge_at 400n}]
+        set search [run_deck search 27 {search 1 force_select 0 edge_at 340n}]
         set code [expr {int(round([dict get $search code_found]))}]
         set bits {}
         foreach bit {3 2 1 0} {
             lappend bits force$bit [expr {($code >> $bit) & 1}]
         }
-        set cold [run_deck cold -40 [concat {search 0 force_select 1 edge_at 30n} $bits]]
-        set hot [run_deck hot 125 [concat {search 0 force_select 1 edge_at 30n} $bits]]
+        set cold [run_deck cold -40 [concat {search 0 force_select 1 edge_at 10n} $bits]]
+        set hot [run_deck hot 125 [concat {search 0 force_select 1 edge_at 10n} $bits]]
         if {[dict get $cold code_found] != $code || [dict get $hot code_found] != $code} {
             error "the forced code did not reach TRIM"
         }
