@@ -107,6 +107,43 @@ Middle plates with no DC path
    pairs, and ngspice fell back to a transient operating point. The benches
    now start each middle plate at half its pair's voltage with ``.ic``.
 
+Layout of the core
+------------------
+
+Pulses too weak in the first drawing
+   The first placement put the tall bias resistor between the rows and ran
+   the links to the ends of the block, so the pulse nodes carried 36 to
+   62 fF of wire, 10 to 20 times the schematic's estimates, and the output
+   never set. The rows now line up on their channel side with the body rails
+   there, and every link sits inside its net's span.
+
+Pulse tails too long at ss_hot
+   With the latch between the two decoders, PA and PB crossed the whole
+   block (23 to 27 fF), their tails outlasted the 2 ns dwell of the cmti
+   bench, and set and reset fired together. The decoders now sit side by
+   side at the axis with the mirror halves beside them.
+
+Thick-oxide marker and well notches
+   Unequal PMOS wells left n-well notches, and separate device cells left
+   thick-oxide marker notches under 0.7 um. Each PMOS cluster now has one
+   n-well, and the devices are flattened before the GDS is written.
+
+Extracted core too slow to simulate
+   The kit's generators draw wide devices as fingers, and Magic's extraction
+   for LVS keeps every finger apart, so the core simulated about six times
+   slower than its schematic. The project's own extraction folds the fingers
+   of each device into one device of the summed width, which keeps the
+   mismatch of the whole area, and signoff checks that it matches the
+   schematic.
+
+Divider held its charge on the drawn core
+   With divider diodes of 0.42 um by 20 um, the divider node of the reset
+   kept about 1 V while the supply fell, because its gate capacitance held
+   it and the diodes carried only 0.1 uA. The latch then held its state
+   through a dip and came up with HO at the rising supply until 1.6 V. Diodes
+   of 0.42 um by 2 um carry about 1 uA, and the reset now asserts near 1.9 V
+   on the way down.
+
 Delay line
 ----------
 
@@ -218,6 +255,18 @@ Latch state at the operating point
    mismatch, and a run could even differ from its repeat, so a sample missed
    the first TPULSE. Powered decks now start from the reset state with
    ``.ic``, and the startup and operation benches show the reset itself.
+
+Event-driven tester clock
+   A digital TCK into the sequencer's bridge cut a skew run to about 63 s,
+   but Icarus stopped with a time reversal at ss_cold, because ngspice
+   rejected a time step that had already passed a clock event. A sine-wave
+   TCK failed the same way. TCK is a pulse source with sharp edges again,
+   and it is stopped while the sequencer has nothing to do.
+
+Sequencer reset released before the first clock
+   Releasing reset before the first TCK edge left the co-simulated flops
+   unknown, and the untrimmed skew read 0.67 ns. Reset is held through the
+   first TCK edge.
 
 Simulation time of the sequencer decks
    A skew run took 80 s, mostly in device evaluation. The tester's fuses moved
