@@ -1,7 +1,7 @@
 # Crossed corners, outside CI
 
 CROSSINGS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benches/crossings.toml | paste -sd, -)
-CROSSING_BENCHES ?= pulse delay cmti startup skew
+CROSSING_BENCHES ?= pulse delay cmti reset startup skew
 
 .PHONY: crossings
 
