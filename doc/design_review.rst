@@ -218,6 +218,20 @@ of at most 4.10 ns rising (ss_hot with low resistors and capacitors) and
 coupling capacitor (fs_cold with the high supplies) and at most 1.74 V on a
 1.8 V plate driver (sf_hot with the high supplies, 20 V/ns).
 
+The reset bench and the startup bench with its dips ran at the same 18
+crossings on the drawn core. The reset's trip level spans 1.98 V (sf, 125 C,
+low supplies, high resistors) to 2.89 V, and its release level 2.03 V to
+2.92 V (fs, -40 C, high supplies, low resistors). Below 2.0 V the latch keeps
+its state through a 200 ns dip to 2 V, and the startup bench found HO or LO
+still set after that dip at three crossings: sf at 125 C with either supply
+end, and ff at 125 C with high resistors. The threshold of the detector
+follows the NMOS threshold and the poly resistor, and its spread over the
+crossings fills the whole window from 2.0 V to the lowest driver supply of
+2.97 V. This stays open in the pending list as ``reset_level_crossings``
+until the detector has a reference that does not follow the threshold. Every
+other crossing met the startup bench. The skew bench at the crossings is
+recorded below.
+
 Review of the plan changes
 --------------------------
 
