@@ -55,5 +55,6 @@ vstart start_src 0 pwl(0 0 2320n 0 2320.1n {vdd})
 .param tcode_at=2620n
 .include code.sp
 
+.include stress.sp
 .include wave.sp
 .end
