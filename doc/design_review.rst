@@ -229,8 +229,9 @@ follows the NMOS threshold and the poly resistor, and its spread over the
 crossings fills the whole window from 2.0 V to the lowest driver supply of
 2.97 V. This stays open in the pending list as ``reset_level_crossings``
 until the detector has a reference that does not follow the threshold. Every
-other crossing met the startup bench. The skew bench at the crossings is
-recorded below.
+other crossing met the startup bench. The skew bench, without mismatch,
+found the search and trimmed the skew to at most 18 ps rising and 17 ps
+falling at every crossing (worst at ss, -40 C, low resistors).
 
 Review of the plan changes
 --------------------------
