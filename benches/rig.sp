@@ -1,5 +1,8 @@
 * Common bench rig
 
+* Drawn floating well of the core
+.include ../build/layout/ls_core_well.sp
+
 * Tight truncation error, so delays hold at a 100 ps step limit
 .options trtol=1
 

@@ -29,14 +29,16 @@ xlbf lls lo vcc vss tbuf
 xpd ho lo test sign vcc vdd vss phdet
 
 * High-side well junctions
-* Drawn floating well of 9641 um2 with a 406 um edge, its p-well 8677 um2 with a 567 um edge.
-* The bottom plates' capacitance to the substrate comes with the extracted core.
-xhdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area=9641 perim=406
-xhpw vs vb sky130_fd_pr__model__parasitic__diode_pw2dn area=8677 perim=567
+* The drawn floating well's area and edge (dnw_area, dnw_perimeter) come from
+* the layout build. The p-well inside it is taken as nine tenths of that area
+* with a 1.4 times longer edge, its share in the drawing. The bottom plates'
+* capacitance to the substrate comes with the extracted core.
+xhdnw vss vb sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perimeter}
+xhpw vs vb sky130_fd_pr__model__parasitic__diode_pw2dn area={0.9*dnw_area} perim={1.4*dnw_perimeter}
 
 * Low-side well junctions
-xldnw vss vcc sky130_fd_pr__model__parasitic__diode_ps2dn area=9641 perim=406
-xlpw vss vcc sky130_fd_pr__model__parasitic__diode_pw2dn area=8677 perim=567
+xldnw vss vcc sky130_fd_pr__model__parasitic__diode_ps2dn area={dnw_area} perim={dnw_perimeter}
+xlpw vss vcc sky130_fd_pr__model__parasitic__diode_pw2dn area={0.9*dnw_area} perim={1.4*dnw_perimeter}
 
 * Top-level wiring estimates
 cwho ho vss 15f  $ HO route to phdet and pad
