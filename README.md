@@ -1,6 +1,6 @@
 # vioshift
 
-vioshift is the high-side gate path of a 5 V half-bridge pre-driver on SKY130. A 1.8 V PWM edge on HIN reaches the high-side gate (HO) through a capacitive level shifter that holds its state while the switch node VS slews at 10 V/ns. Complementary edges drive a matched pair of cap_mim_m3_1 coupling capacitors, floating N-type and P-type current mirrors pass the differential edge current and block the common-mode current, and NAND gates with asymmetric thresholds set and reset a latch. The latch comes up reset as the floating supply ramps and drives a tapered buffer into a 1 pF gate load.
+vioshift is the high-side gate path of a 5 V half-bridge pre-driver on SKY130. A 1.8 V PWM edge on HIN reaches the high-side gate (HO) through a capacitive level shifter that holds its state while the switch node VS slews at 10 V/ns. Complementary edges drive two matched series pairs of cap_mim_m3_1 coupling capacitors through thick-oxide cascodes, floating N-type and P-type current mirrors pass the differential edge current and block the common-mode current, and NAND gates with asymmetric thresholds set and reset a latch. A level detector on the floating supply holds the latch reset below about 2.2 to 2.7 V, so HO comes up low after power-up and after any dip of the supply, and the latch drives a tapered buffer into a 1 pF gate load.
 
 The low-side input (LIN) takes the same circuit, referred to ground, to LO behind a current-starved delay line with a 4-bit trim code. The high side carries a copy of the line fixed at mid-scale, so the two paths match and the trim only removes mismatch. In test mode a SystemVerilog sequencer drives one pulse into both paths, reads the sign of their skew from a phase detector, and finds the code by successive approximation, so that a production tester can read and fuse it.
 
@@ -16,42 +16,62 @@ TRIM, TCODE ─mux─ CODE   phdet (VCC domain, enabled by TEST) ◄────
 
 The [datasheet](doc/datasheet.rst) gives the pins, conditions and characteristics. The [design review](doc/design_review.rst) keeps the faults found in the plan, and the [design failures](doc/failures.rst) the ones met in design.
 
+## Layout
+
+The level-shifter core (`ls_core`: edge driver, the four coupling capacitors, the floating mirrors and the latch with its reset) is drawn by `layout/ls_core.tcl` from the kit's Magic device generators. It is 103.1 um by 137.4 um (14,168 um2, `ls_core.area_um2` of the ls_core sign-off run). The floating part sits in a deep n-well of 7,627 um2 with its n-well ring, and the 1.8 V edge driver and the capacitors sit on the substrate below it. The four capacitors are identical and mirrored about the core's vertical axis, as are the A and B halves of the mirrors and the set and reset decoders, and the two plate routes are 21.85 um each on metal3. `make layout` writes `build/layout/ls_core.gds` and the project's own extraction of it (`layout/extract.tcl`), in which the fingers of each transistor are folded into one device. `signoff run signoff/ls_core.toml` checks DRC (KLayout and Magic), LVS and that extraction against the schematic, runs `core_cmti` on the extracted core at the five corners, and catches the planted layout fault (a plate route drawn to the other side's capacitor).
+
+![ls_core layout](doc/ls_core_layout.png)
+
 ## Results
 
-Every transistor figure below comes from the schematic (transistor netlists with junction areas and estimated wire loads). No block is drawn yet, so none comes from an extracted layout. The model row compares the real-number model in [model/](model/) with the schematic. Every figure is from the sign-off run that `make test` makes (`signoff run signoff/vioshift.toml`, which ended in SIGNOFF PASS for the rows it judges), and the Run column names the bench. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples.
+Every figure below is from the CI run of commit 748e505 on a clean clone (`.ci/run`, which ran `signoff run` on `signoff/ls_core.toml` and `signoff/vioshift.toml`, both ending in SIGNOFF PASS), and the Run column names the bench. The level-shifter core is simulated from its extracted layout in every transistor row, and the delay lines, buffers, phase detector and kit selection cells from their schematics with junction areas, as the notes of the sign-off run say. signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model row compares the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
-| delay_rise | at most 6 ns | 2.44 ns | 3.21 ns (ss_hot) | delay | met on the schematic, layout not drawn |
-| delay_fall | at most 6 ns | 2.43 ns | 3.34 ns (ss_hot) | delay | met on the schematic, layout not drawn |
-| cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met on the schematic, layout not drawn |
-| cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met on the schematic |
-| skew_rise | at most 0.4 ns | 0.066 ns | 0.101 ns (ss_hot) | skew, 10 samples | met on the schematic |
-| skew_fall | at most 0.8 ns | 0.113 ns | 0.251 ns (ss_hot) | skew, 10 samples | met on the schematic |
-| skew_untrimmed (stretch, printed) | none | 0.068 ns | 0.085 ns (ss_hot) | skew, 10 samples | printed |
-| skew_drift (stretch, printed) | none | 0.009 ns | 0.020 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
+| delay_rise | at most 6 ns | 3.10 ns | 4.21 ns (ss_hot) | delay | met, core extracted |
+| delay_fall | at most 6 ns | 3.01 ns | 4.19 ns (ss_hot) | delay | met, core extracted |
+| cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met, core extracted |
+| cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met, core extracted |
+| core_cmti, core alone, 10 V/ns | 0 errors | 0 | 0 | core_cmti (ls_core configuration) | met, core extracted |
+| skew_rise | at most 0.4 ns | 0.048 ns | 0.087 ns (ss_cold) | skew, 10 samples | met |
+| skew_fall | at most 0.8 ns | 0.037 ns | 0.133 ns (ss_hot) | skew, 10 samples | met |
+| skew_untrimmed (stretch, printed) | none | 0.052 ns | 0.094 ns (ss_cold) | skew, 10 samples | printed |
+| skew_untrimmed_fall (project, stretch, printed) | none | 0.035 ns | 0.096 ns (ss_hot) | skew, 10 samples | printed |
+| skew_drift (stretch, printed) | none | 0.006 ns | 0.023 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | 29 of 30 runs measured, see below |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
-| cap_voltage (project, stretch) | at most 5.0 V | 5.74 V | 5.85 V (ss_cold) | cmti | unmet, printed |
-| plate_driver_voltage (project, stretch) | at most 1.98 V | 1.89 V | 2.05 V (ff_cold, ff_hot) | cmti | unmet at ff corners, printed |
 | search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
-| supply_current | at most 200 uA | 46.8 uA | tt only | supply | met |
+| supply_current | at most 200 uA | 99.2 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
-| startup | 0 errors | 0 | 0 | startup | met |
-| model_delay | at most 10 % | 0.20 % | tt only | model | met (model against the schematic) |
-| logic_bench | 0 failures | 0 | | logic | met |
-| logic_reset | 0 unknown outputs | 0 | | logic | met |
+| startup, with dips to 0.3, 1 and 2 V | 0 errors | 0 | 0 | startup | met |
+| model_delay | at most 10 % | 0.20 % | tt only | model | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.92 ns, 0.64 ns | | flow | met |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 1.54 ns, 0.15 ns | | flow | met |
 
-Everything not met or not built is listed in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off. The sign-off run ends in `SIGNOFF PASS` because every row it judges is met on the schematic, but the specification asks for the delay and cmti rows on the extracted core, and the core is not drawn yet. The pending items (the core's layout, its planted layout fault, the coupling-capacitor and plate-driver stress, and a restart from a partly discharged supply) are open.
+The project's own rows guard the device ratings, the pulse margin, the reset levels and the crossing of the ranges that once failed:
+
+| Row | Limit | tt | Worst | Run |
+|---|---|---|---|---|
+| cap_voltage (10 and 20 V/ns), and in the delay, function, dwell and operation benches | at most 5.0 V on one capacitor | 2.90 V | 3.03 V (ss_cold, dwell); 3.20 V in operation (tt only) | cmti, delay, function, dwell, operation |
+| plate_driver_voltage (10 and 20 V/ns), and in the delay, function and operation benches | at most 1.98 V | 1.51 V | 1.73 V (ff_hot, 20 V/ns) | cmti, delay, function, operation |
+| middle_plate_drift over 100 us at VS = 5 V | at most 0.05 V | 0.001 V | 0.003 V (ss_cold) | dwell |
+| dwell_errors | 0 | 0 | 0 | dwell |
+| pulse_swing | at least 70 % | 85.9 % | 78.7 % (ff_hot) | pulse |
+| reset_release, on a 10 us ramp up | at most 2.85 V | 2.52 V | 2.71 V (ss_cold) | reset |
+| reset_trip, on a 10 us ramp down | at least 2.1 V | 2.48 V | 2.22 V (ff_hot) | reset |
+| pulse_10ns, pulse_swing, delay_rise, delay_fall and cmti at ff_cold and ff_hot with VDD 1.62 V and 2.97 V driver supplies | as the rows above | | 0 missed edges, 73.8 %, 3.53 ns, 3.46 ns, 0 errors (ff_hot) | pulse, delay, cmti |
+
+One of the 30 drift runs (ss_cold, sample 8) stopped with a time step too small at 92 ns of its search at 27 C, so signoff printed the skew_drift row as not measured. The same deck, rerun alone and eight at once, finished every time with the same figures, and the cause is not known. The figures above are the largest of the other 29 values, read from the runs' logs.
+
+`make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. At three of them (sf at 125 C, and ff at 125 C with high resistors) the reset trips just below 2.0 V, so a dip to 2 V leaves HO or LO set. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up
 
-You need the `signoff` command (the project's sign-off tool, on PATH), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, KLayout, Tcl 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
+You need the `signoff` command (the project's sign-off tool, on PATH), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
-`make plots` redraws the datasheet's plots and needs gnuplot as well.
+`make plots` redraws the datasheet's plots and needs gnuplot as well. `make layout-png` redraws the plot of the core with KLayout, and `make crossings` runs the crossed corners (about 70 CPU minutes).
 
 Run the main job, the operation bench at the typical corner, which prints its figures:
 
@@ -65,26 +85,28 @@ Run the tests, as CI does (`.ci/run` installs the Debian packages it needs and c
 make test
 ```
 
-`make test` builds the sequencer and its flow from source, runs the tests of the measurement scripts and the sequencer's logic benches, then runs `signoff run` whole on each configuration in `signoff/`, and prints the pending list. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner.
+`make test` builds the sequencer, its flow and the core's layout from source, runs the tests of the measurement scripts and the sequencer's logic benches, then runs `signoff run` whole on each configuration in `signoff/`, and prints the pending list. `make sim BENCH=delay CORNER=ss_cold` runs one bench at one corner.
 
 ## Run time
 
-CPU time of one run of each bench at tt (from `signoff sim` of that bench), and the number of runs in a sign-off run, on this project's 8-core machine. The planted faults add a cmti run and a delay run at every corner and one logic run.
+Wall time of one run of each bench in the CI run of commit 748e505, averaged over its runs, while signoff ran eight at once on this project's 8-core machine (each run is one ngspice thread, so this is close to its CPU time under that load), and the number of runs in a sign-off run. The planted faults add a cmti run and a delay run at every corner and one logic run.
 
-| Bench | CPU per run | Runs |
-|---|---|---|
-| delay | 10 s | 5 |
-| cmti | 12 s | 10 (two slews) |
-| pulse | 8 s | 5 |
-| function | 36 s | 5 |
-| supply | 108 s | 1 |
-| startup | 76 s | 5 |
-| model | 16 s | 1 |
-| skew | 44 s | 50 (10 samples) |
-| drift | 66 s | 30 (10 samples) |
-| search | 96 s | 5 |
-| operation | 205 s | 1 |
-| logic | 1 s | 1 |
-| flow | 107 s | 1 |
+| Bench | Time per run | Runs | CPU minutes |
+|---|---|---|---|
+| skew | 96 s | 50 (10 samples) | 80 |
+| drift (three simulations a run) | 129 s | 30 (10 samples) | 65 |
+| startup | 283 s | 5 | 24 |
+| search | 242 s | 5 | 20 |
+| function | 116 s | 5 | 10 |
+| cmti | 39 s | 12 (two slews, and the crossing) | 8 |
+| supply | 384 s | 1 | 6 |
+| delay | 31 s | 7 | 4 |
+| operation | 211 s | 1 | 4 |
+| flow | 190 s | 1 | 3 |
+| dwell | 37 s | 5 | 3 |
+| pulse | 23 s | 7 | 3 |
+| reset | 30 s | 5 | 3 |
+| model | 37 s | 1 | 1 |
+| logic | 1 s | 1 | 0 |
 
-The whole of `.ci/run` took 758 s of wall time on 8 cores, on a clean clone with an empty HOME, of which the sign-off run took 729 s for its rows and 26 s for its planted faults.
+The whole of `.ci/run` took 1,942 s (32.4 minutes) of wall time and 232 CPU minutes on 8 cores, on a clean clone with an empty HOME. The sign-off of the core took about 30 s, the transistor rows of `signoff/vioshift.toml` 1,802 s and its planted faults 102 s. This misses the aim of 25 minutes: the extracted core made every transistor run slower, and the shorter sequencer benches, the stopped tester clock and the folded extraction did not win it all back. After that run the supply bench's step limit went from 100 ps to 1 ns, which gave the same current within 0.01 uA at tt and cuts that run to about 95 s.
