@@ -268,6 +268,20 @@ Sequencer reset released before the first clock
    unknown, and the untrimmed skew read 0.67 ns. Reset is held through the
    first TCK edge.
 
+Drift run stopped with a time step too small
+   In the CI run after the core was drawn, the 27 C search of the drift bench
+   at ss_cold, sample 8, stopped with a time step too small at 92 ns, so the
+   printed skew_drift row had 29 of its 30 values. The same deck, rerun alone
+   and eight at once, finished every time with identical figures. The cause
+   is not known, and nothing was changed for it.
+
+LO switched on its own at ss_cold
+   While the middle plates of the coupling pairs still had no DC path, the
+   operating point fell back to a transient one, and in two of the skew
+   bench's samples at ss_cold LO rose 2.4 ns after TEST, before any TPULSE.
+   With the middle plates started by ``.ic`` the operating point converges,
+   and three samples at ss_cold on the drawn core showed no such edge.
+
 Simulation time of the sequencer decks
    A skew run took 80 s, mostly in device evaluation. The tester's fuses moved
    from kit flip-flops to digital models, and the longer decks limit the step
