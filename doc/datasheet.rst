@@ -6,13 +6,18 @@ through a capacitive level shifter, and the low-side input to the low-side
 gate through a matched path with a 4-bit delay trim. A phase detector and a
 successive-approximation sequencer find the trim code in test mode.
 
-Every figure here comes from the transistor schematic with junction areas and
-estimated wire loads, in the sign-off run that ``make test`` makes (the bench
-is named beside each figure). ``signoff sim signoff/vioshift.toml BENCH
---corner CORNER`` repeats one bench at one corner. No block is drawn
-yet, so no figure comes from an extracted layout. The real-number model in
-``model/`` agrees with the transistors' HIN to HO delay within 0.2 % at tt
-(bench model).
+The level shifter couples each edge through a series pair of
+cap_mim_m3_1 capacitors on each side, driven from 1.8 V through thick-oxide
+cascodes, and a level detector on each driver supply holds its latch reset
+while that supply is low.
+
+Every figure here comes from the sign-off run that ``make test`` makes (the
+bench is named beside each figure). The level-shifter core is simulated from
+its drawn layout, extracted by ``layout/extract.tcl``, and the delay lines,
+buffers, phase detector and kit cells from their schematics with junction
+areas. ``signoff sim signoff/vioshift.toml BENCH --corner CORNER`` repeats
+one bench at one corner. The real-number model in ``model/`` agrees with the
+transistors' HIN to HO delay within 0.2 % at tt (bench model).
 
 Pins
 ----
@@ -180,7 +185,36 @@ Operating conditions
 After power-up HO and LO stay low until the next rising edge of their inputs.
 Hold the inputs low or static for the start-up time, because the mirror bias
 takes about 1 us to settle and an edge in that time can be missed on one
-side.
+side. The same holds after a dip of a driver supply below the reset level:
+the latch of that side is reset, and its output comes back low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset level of a driver supply
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Bench
+   * - Release on a 10 us ramp up (V)
+     - 2.52
+     - 2.71
+     - 2.52
+     - 2.48
+     - 2.26
+     - reset
+   * - Trip on a 10 us ramp down (V)
+     - 2.48
+     - 2.67
+     - 2.48
+     - 2.44
+     - 2.22
+     - reset
+
+The startup bench dips both driver supplies to 0.3, 1 and 2 V for 200 ns with
+either input held high, and HO and LO come back low at every corner.
 
 Characteristics
 ---------------
@@ -202,19 +236,19 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - Limit
      - Bench
    * - HIN to HO delay, rising (ns)
-     - 2.44
-     - 2.68
-     - 3.21
-     - 1.91
-     - 2.39
+     - 3.10
+     - 3.51
+     - 4.21
+     - 2.38
+     - 3.00
      - 6
      - delay
    * - HIN to HO delay, falling (ns)
-     - 2.43
-     - 2.81
-     - 3.34
-     - 1.89
-     - 2.36
+     - 3.01
+     - 3.53
+     - 4.20
+     - 2.30
+     - 2.88
      - 6
      - delay
    * - HO errors at 10 and 20 V/ns
@@ -226,35 +260,43 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 0
      - cmti
    * - Rising skew after the search (ns)
-     - 0.066
-     - 0.089
-     - 0.101
-     - 0.070
+     - 0.077
+     - 0.087
+     - 0.084
      - 0.069
+     - 0.067
      - 0.4
      - skew
    * - Falling skew after the search (ns)
-     - 0.113
-     - 0.148
-     - 0.251
-     - 0.085
-     - 0.091
+     - 0.101
+     - 0.143
+     - 0.130
+     - 0.081
+     - 0.087
      - 0.8
      - skew
    * - Rising skew at code 1000 (ns)
-     - 0.068
-     - 0.074
-     - 0.085
-     - 0.052
-     - 0.052
+     - 0.053
+     - 0.092
+     - 0.069
+     - 0.036
+     - 0.035
      -
      - skew
-   * - Skew drift from -40 C to 125 C (ns)
-     - 0.009
+   * - Falling skew at code 1000 (ns)
+     - 0.062
+     - 0.092
+     - 0.096
+     - 0.038
+     - 0.048
+     -
+     - skew
+   * - Skew drift from -40 C to 125 C, search at 27 C (ns)
+     - 0.007
      - 0.020
      - not run
      - not run
-     - 0.005
+     - 0.009
      -
      - drift
    * - Search distance from the best code (LSB)
@@ -273,6 +315,14 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 0
      - 0
      - pulse
+   * - Smallest mirror pulse swing (% of the driver supply)
+     - 85.9
+     - 92.7
+     - 90.1
+     - 81.7
+     - 78.7
+     - 70 (least)
+     - pulse
    * - Errors under complementary switching
      - 0
      - 0
@@ -281,7 +331,7 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 0
      - 0
      - function
-   * - Start-up errors
+   * - Start-up and supply-dip errors
      - 0
      - 0
      - 0
@@ -290,12 +340,13 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 0
      - startup
 
-At tt the supplies draw 46.8 uA in all at 2 MHz with VS held and test mode
-off (VDD 4.7 uA, VCC 21.3 uA, VB 20.8 uA, limit 200 uA, bench supply), and
+At tt the supplies draw 99.2 uA in all at 2 MHz with VS held and test mode
+off (VDD 7.0 uA, VCC 46.4 uA, VB 45.8 uA, limit 200 uA, bench supply), and
 the operation bench (power-up, switching with VS following, the search and
-switching with the fused code) has no error.
+switching with the fused code) has no error. The load resistor of each
+core's reset draws about 6 uA of that from its driver supply.
 
-The trim step is 79 ps at tt, from -650 ps of skew at code 0 to +540 ps at
+The trim step is 79 ps at tt, from -650 ps of skew at code 0 to +535 ps at
 code 15 in the search bench.
 
 .. image:: plots/skew_vs_code.png
@@ -306,36 +357,42 @@ code 15 in the search bench.
 
 The plots are drawn by ``make plots`` (``doc/plots/plots.tcl``), which runs
 the search and function benches at tt and the delay bench at every corner.
+The plots shown were drawn before the core was drawn, from its first
+schematic, and have not been redrawn since, so their delays are 0.7 to
+1.0 ns shorter than the table's.
 
 Device stress
 -------------
 
-The cmti bench prints the largest voltage across a high-side coupling
-capacitor and across the 1.8 V bottom-plate drivers. Both exceed their ranges
-at some corners, and both stand open.
+Each side couples through two capacitors in series, so one capacitor holds
+about half of the voltage from the top plate (near VS) to a bottom plate
+(0 V or VDD). The middle plate between them has no DC path. In silicon, the
+equal leakage of the two equal capacitors holds it at the same split, and the
+dwell bench shows that its voltage comes out of 100 us at VS = 5 V where it
+went in. The plates are driven through thick-oxide cascodes, so the switch-
+node current pushes only thick-oxide devices past the rails, and the drains of
+the 1.8 V drivers stay one thick-oxide threshold inside VDD.
 
 .. list-table::
    :header-rows: 1
 
    * - Stress
      - Worst
-     - Corner
+     - Corner and bench
      - Range
-   * - Across a coupling capacitor
-     - 5.85 V
-     - ss_cold
-     - 0 to 5.0 V, where the kit's MIM model is valid (SkyWater SKY130 PDK
-       documentation, device details, MiM capacitors)
-   * - Drain to source of a plate driver
-     - 2.05 V
-     - ff_cold and ff_hot
-     - 1.98 V, the 1.8 V devices' range
-
-The top plates rest about 0.6 to 0.85 V above VS, so with VS at 5 V and a
-bottom plate at 0 V a capacitor holds about 5.9 V. A series pair of
-capacitors or a bottom-plate swing that follows VS would bring it inside the
-range. The plate drivers are pushed above VDD by the switch-node current
-through the capacitors while VDD is already at 1.98 V.
+   * - Across one coupling capacitor
+     - 3.03 V
+     - ss_cold, dwell (3.02 V in cmti, delay and function)
+     - 0 to 5.0 V (SkyWater PDK documentation, device details, MiM
+       capacitor)
+   * - Drain to source of a 1.8 V plate driver
+     - 1.73 V
+     - ff_hot, cmti at 10 and 20 V/ns and delay
+     - 0 to 1.95 V in the same documentation, 1.98 V with VDD at its top
+   * - Drift of a middle plate over 100 us at VS = 5 V
+     - 2.5 mV
+     - ss_hot, dwell
+     - 0.05 V (project row)
 
 The phase detector's inputs sit behind series 5 V clamps with their gates at
 VCC, sized for HO at up to 8.63 V above VSS. A block-level run during design
@@ -343,22 +400,27 @@ showed at most 5.0 V gate to drain on them, but no bench of the project
 covers HO at that level yet. The deep n-well junctions see up to 8.63 V
 against the 16.95 V breakdown of the kit's junction model.
 
-Planned areas
--------------
+Layout
+------
 
-The top level carries the deep n-well junctions and the bottom-plate
-capacitance at the planned areas: each floating well is 50 um by 40 um with a
-p-well of 35 um by 35 um, and each met3 bottom plate is 7.3 um by 7.3 um
-(1.85 fF to the substrate from the kit's Magic extraction rules).
+The level-shifter core is drawn (``layout/ls_core.tcl``, 103.1 um by
+137.4 um, 14,168 um2). The top level takes the area and edge of its floating
+deep n-well (7,627 um2, 354 um) from the layout build for the junction to
+the substrate, and the p-well inside it as nine tenths of that area. The
+bottom plates' capacitance to the substrate comes with the extracted core
+(about 12 fF on each driven plate and 4 fF on each middle plate, with the
+routes). The delay lines, buffers and phase detector are not drawn yet and
+carry estimated wire loads at the top level.
 
 Known limits
 ------------
 
-- A supply that falls to about 0.3 V and ramps again within 200 ns, with the
-  inputs held high, brought HO up high at ff_hot. This was seen in the
-  startup bench while its off time was 200 ns. The bench now ramps from a
-  fully discharged supply, and the supplies must be held off for 3 us before
-  a restart.
+- The reset level follows the NMOS threshold and the poly resistor. At the
+  five corners it trips between 2.22 and 2.67 V and releases between 2.26
+  and 2.71 V, but at crossings of the ranges beyond them (sf at 125 C, and ff
+  at 125 C with high resistors) it trips just below 2.0 V, so a 200 ns dip
+  to 2 V can leave HO or LO set there. Dips to 0.3 V and 1 V reset the
+  latch at every crossing that ``make crossings`` runs.
 - The rising and falling skews of one path pair can differ in sign, because
   the sense inverter of the delay line has its own threshold mismatch, so the
   code found for the rising edge does not trim the falling edge.

@@ -24,27 +24,27 @@ The level-shifter core (`ls_core`: edge driver, the four coupling capacitors, th
 
 ## Results
 
-Every figure below is from the CI run of commit 748e505 on a clean clone (`.ci/run`, which ran `signoff run` on `signoff/ls_core.toml` and `signoff/vioshift.toml`, both ending in SIGNOFF PASS), and the Run column names the bench. The level-shifter core is simulated from its extracted layout in every transistor row, and the delay lines, buffers, phase detector and kit selection cells from their schematics with junction areas, as the notes of the sign-off run say. signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model row compares the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner.
+Every figure below is from the CI run of commit b9d5d08 on a clean clone (`.ci/run`, which ran `signoff run` on `signoff/ls_core.toml` and `signoff/vioshift.toml`, both ending in SIGNOFF PASS), and the Run column names the bench. The level-shifter core is simulated from its extracted layout in every transistor row, and the delay lines, buffers, phase detector and kit selection cells from their schematics with junction areas, as the notes of the sign-off run say. signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model row compares the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
 | delay_rise | at most 6 ns | 3.10 ns | 4.21 ns (ss_hot) | delay | met, core extracted |
-| delay_fall | at most 6 ns | 3.01 ns | 4.19 ns (ss_hot) | delay | met, core extracted |
+| delay_fall | at most 6 ns | 3.01 ns | 4.20 ns (ss_hot) | delay | met, core extracted |
 | cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met, core extracted |
 | cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met, core extracted |
 | core_cmti, core alone, 10 V/ns | 0 errors | 0 | 0 | core_cmti (ls_core configuration) | met, core extracted |
-| skew_rise | at most 0.4 ns | 0.048 ns | 0.087 ns (ss_cold) | skew, 10 samples | met |
-| skew_fall | at most 0.8 ns | 0.037 ns | 0.133 ns (ss_hot) | skew, 10 samples | met |
-| skew_untrimmed (stretch, printed) | none | 0.052 ns | 0.094 ns (ss_cold) | skew, 10 samples | printed |
-| skew_untrimmed_fall (project, stretch, printed) | none | 0.035 ns | 0.096 ns (ss_hot) | skew, 10 samples | printed |
-| skew_drift (stretch, printed) | none | 0.006 ns | 0.023 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | 29 of 30 runs measured, see below |
+| skew_rise | at most 0.4 ns | 0.077 ns | 0.087 ns (ss_cold) | skew, 10 samples | met |
+| skew_fall | at most 0.8 ns | 0.101 ns | 0.143 ns (ss_cold) | skew, 10 samples | met |
+| skew_untrimmed (stretch, printed) | none | 0.053 ns | 0.092 ns (ss_cold) | skew, 10 samples | printed |
+| skew_untrimmed_fall (project, stretch, printed) | none | 0.062 ns | 0.096 ns (ss_hot) | skew, 10 samples | printed |
+| skew_drift (stretch, printed) | none | 0.007 ns | 0.020 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
 | search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
 | supply_current | at most 200 uA | 99.2 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
 | startup, with dips to 0.3, 1 and 2 V | 0 errors | 0 | 0 | startup | met |
-| model_delay | at most 10 % | 0.20 % | tt only | model | met |
+| model_delay | at most 10 % | 0.21 % | tt only | model | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.92 ns, 0.64 ns | | flow | met |
@@ -55,15 +55,15 @@ The project's own rows guard the device ratings, the pulse margin, the reset lev
 | Row | Limit | tt | Worst | Run |
 |---|---|---|---|---|
 | cap_voltage (10 and 20 V/ns), and in the delay, function, dwell and operation benches | at most 5.0 V on one capacitor | 2.90 V | 3.03 V (ss_cold, dwell); 3.20 V in operation (tt only) | cmti, delay, function, dwell, operation |
-| plate_driver_voltage (10 and 20 V/ns), and in the delay, function and operation benches | at most 1.98 V | 1.51 V | 1.73 V (ff_hot, 20 V/ns) | cmti, delay, function, operation |
-| middle_plate_drift over 100 us at VS = 5 V | at most 0.05 V | 0.001 V | 0.003 V (ss_cold) | dwell |
+| plate_driver_voltage (10 and 20 V/ns), and in the delay, function and operation benches | at most 1.98 V | 1.51 V | 1.73 V (ff_hot) | cmti, delay, function, operation |
+| middle_plate_drift over 100 us at VS = 5 V | at most 0.05 V | 0.001 V | 0.002 V (ss_hot) | dwell |
 | dwell_errors | 0 | 0 | 0 | dwell |
 | pulse_swing | at least 70 % | 85.9 % | 78.7 % (ff_hot) | pulse |
 | reset_release, on a 10 us ramp up | at most 2.85 V | 2.52 V | 2.71 V (ss_cold) | reset |
 | reset_trip, on a 10 us ramp down | at least 2.1 V | 2.48 V | 2.22 V (ff_hot) | reset |
 | pulse_10ns, pulse_swing, delay_rise, delay_fall and cmti at ff_cold and ff_hot with VDD 1.62 V and 2.97 V driver supplies | as the rows above | | 0 missed edges, 73.8 %, 3.53 ns, 3.46 ns, 0 errors (ff_hot) | pulse, delay, cmti |
 
-One of the 30 drift runs (ss_cold, sample 8) stopped with a time step too small at 92 ns of its search at 27 C, so signoff printed the skew_drift row as not measured. The same deck, rerun alone and eight at once, finished every time with the same figures, and the cause is not known. The figures above are the largest of the other 29 values, read from the runs' logs.
+In an earlier CI run (commit 748e505) one of the 30 drift runs (ss_cold, sample 8) stopped with a time step too small at 92 ns of its search at 27 C, and signoff printed the skew_drift row as not measured. The same deck, rerun alone and eight at once, finished every time with identical figures, and in the run above all 30 drift runs finished. The cause is not known (see the [design failures](doc/failures.rst)).
 
 `make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. At three of them (sf at 125 C, and ff at 125 C with high resistors) the reset trips just below 2.0 V, so a dip to 2 V leaves HO or LO set. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
 
@@ -89,24 +89,24 @@ make test
 
 ## Run time
 
-Wall time of one run of each bench in the CI run of commit 748e505, averaged over its runs, while signoff ran eight at once on this project's 8-core machine (each run is one ngspice thread, so this is close to its CPU time under that load), and the number of runs in a sign-off run. The planted faults add a cmti run and a delay run at every corner and one logic run.
+Wall time of one run of each bench in the CI run of commit b9d5d08, averaged over its runs, while signoff ran eight at once on this project's 8-core machine (each run is one ngspice thread, so this is close to its CPU time under that load), and the number of runs in a sign-off run. The planted faults add a cmti run and a delay run at every corner and one logic run.
 
 | Bench | Time per run | Runs | CPU minutes |
 |---|---|---|---|
-| skew | 96 s | 50 (10 samples) | 80 |
-| drift (three simulations a run) | 129 s | 30 (10 samples) | 65 |
-| startup | 283 s | 5 | 24 |
-| search | 242 s | 5 | 20 |
-| function | 116 s | 5 | 10 |
-| cmti | 39 s | 12 (two slews, and the crossing) | 8 |
-| supply | 384 s | 1 | 6 |
-| delay | 31 s | 7 | 4 |
-| operation | 211 s | 1 | 4 |
-| flow | 190 s | 1 | 3 |
-| dwell | 37 s | 5 | 3 |
+| skew | 91 s | 50 (10 samples) | 76 |
+| drift (three simulations a run) | 130 s | 30 (10 samples) | 65 |
+| startup | 267 s | 5 | 22 |
+| search | 239 s | 5 | 20 |
+| function | 108 s | 5 | 9 |
+| cmti | 34 s | 12 (two slews, and the crossing) | 7 |
+| operation | 200 s | 1 | 3 |
+| delay | 28 s | 7 | 3 |
+| dwell | 38 s | 5 | 3 |
 | pulse | 23 s | 7 | 3 |
-| reset | 30 s | 5 | 3 |
-| model | 37 s | 1 | 1 |
+| flow | 182 s | 1 | 3 |
+| reset | 29 s | 5 | 2 |
+| supply | 104 s | 1 | 2 |
+| model | 36 s | 1 | 1 |
 | logic | 1 s | 1 | 0 |
 
-The whole of `.ci/run` took 1,942 s (32.4 minutes) of wall time and 232 CPU minutes on 8 cores, on a clean clone with an empty HOME. The sign-off of the core took about 30 s, the transistor rows of `signoff/vioshift.toml` 1,802 s and its planted faults 102 s. This misses the aim of 25 minutes: the extracted core made every transistor run slower, and the shorter sequencer benches, the stopped tester clock and the folded extraction did not win it all back. After that run the supply bench's step limit went from 100 ps to 1 ns, which gave the same current within 0.01 uA at tt and cuts that run to about 95 s.
+The whole of `.ci/run` took 1,812 s (30.2 minutes) of wall time and 224 CPU minutes on 8 cores, on a clean clone with an empty HOME. The sign-off of the core took about 40 s, the transistor rows of `signoff/vioshift.toml` 1,675 s and its planted faults 99 s. This misses the aim of 25 minutes by about 5 minutes: the extracted core made every transistor run slower, and the shorter sequencer benches, the stopped tester clock, the folded extraction and the longer steps of the supply and startup benches did not win it all back. The skew and drift benches, with their locked 10 samples at five and three corners, take two thirds of the CPU time.
