@@ -418,8 +418,8 @@ Known limits
 - The reset level follows the NMOS threshold and the poly resistor. At the
   five corners it trips between 2.22 and 2.67 V and releases between 2.26
   and 2.71 V, but at crossings of the ranges beyond them (sf at 125 C, and ff
-  at 125 C with high resistors) it trips just below 2.0 V, so a 200 ns dip
-  to 2 V can leave HO or LO set there. Dips to 0.3 V and 1 V reset the
+  at 125 C with high resistors) it trips at 2.16 V or lower (1.98 V at
+  worst), and a 200 ns dip to 2 V left HO or LO set there. Dips to 0.3 V and 1 V reset the
   latch at every crossing that ``make crossings`` runs.
 - The rising and falling skews of one path pair can differ in sign, because
   the sense inverter of the delay line has its own threshold mismatch, so the

@@ -221,10 +221,10 @@ coupling capacitor (fs_cold with the high supplies) and at most 1.74 V on a
 The reset bench and the startup bench with its dips ran at the same 18
 crossings on the drawn core. The reset's trip level spans 1.98 V (sf, 125 C,
 low supplies, high resistors) to 2.89 V, and its release level 2.03 V to
-2.92 V (fs, -40 C, high supplies, low resistors). Below 2.0 V the latch keeps
-its state through a 200 ns dip to 2 V, and the startup bench found HO or LO
-still set after that dip at three crossings: sf at 125 C with either supply
-end, and ff at 125 C with high resistors. The threshold of the detector
+2.92 V (fs, -40 C, high supplies, low resistors). The startup bench found HO or LO
+still set after the 200 ns dip to 2 V at three crossings, where the trip
+level is 2.16 V or lower: sf at 125 C with either supply end, and ff at
+125 C with high resistors. The threshold of the detector
 follows the NMOS threshold and the poly resistor, and its spread over the
 crossings fills the whole window from 2.0 V to the lowest driver supply of
 2.97 V. This stays open in the pending list as ``reset_level_crossings``

@@ -65,7 +65,7 @@ The project's own rows guard the device ratings, the pulse margin, the reset lev
 
 In an earlier CI run (commit 748e505) one of the 30 drift runs (ss_cold, sample 8) stopped with a time step too small at 92 ns of its search at 27 C, and signoff printed the skew_drift row as not measured. The same deck, rerun alone and eight at once, finished every time with identical figures, and in the run above all 30 drift runs finished. The cause is not known (see the [design failures](doc/failures.rst)).
 
-`make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. At three of them (sf at 125 C, and ff at 125 C with high resistors) the reset trips just below 2.0 V, so a dip to 2 V leaves HO or LO set. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
+`make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. At three of them (sf at 125 C with either supply end, and ff at 125 C with high resistors) the reset trips at 2.16 V or lower (1.98 V at worst), too close to 2 V for the 200 ns dip to 2 V to reset the latch, so HO or LO stays set. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
 
 ## Set-up
 
