@@ -16,10 +16,10 @@ xnf1 fin m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 
 * Drive the rising plate
 * The switch-node current pushes a plate past the rails, so thick-oxide cascodes hold the plate and the 1.8 V devices never see more than VDD less one threshold.
-xpr pr rin vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ holds VR near VDD while a VS edge injects 1.2 mA
+xpr pr rin vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ holds VR near VDD, through its cascode, while a VS edge injects 1.2 mA
 xpcr vr vss pr vdd sky130_fd_pr__pfet_g5v0d10v5 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ cascode, gate at VSS, 2x the thin device for its weaker drive
 xncr vr vdd nr vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ cascode, gate at VDD
-xnr nr rin vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ holds VR near VSS while a VS edge pulls 1.2 mA
+xnr nr rin vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ holds VR near VSS, through its cascode, while a VS edge pulls 1.2 mA
 
 * Drive the falling plate
 xpf pf fin vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ same as the rising side

@@ -343,8 +343,9 @@ worst of 10 fixed-seed mismatch samples at each corner.
 At tt the supplies draw 99.2 uA in all at 2 MHz with VS held and test mode
 off (VDD 7.0 uA, VCC 46.4 uA, VB 45.8 uA, limit 200 uA, bench supply), and
 the operation bench (power-up, switching with VS following, the search and
-switching with the fused code) has no error. The load resistor of each
-core's reset draws about 6 uA of that from its driver supply.
+switching with the fused code) has no error. The 570 kOhm load resistor of
+each core's reset draws about 6 uA of that from its driver supply, an estimate
+from its value that no bench measures apart.
 
 The trim step is 79 ps at tt, from -650 ps of skew at code 0 to +535 ps at
 code 15 in the search bench.

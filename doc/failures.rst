@@ -136,6 +136,13 @@ Extracted core too slow to simulate
    mismatch of the whole area, and signoff checks that it matches the
    schematic.
 
+Stale extraction after a layout change
+   With Magic's extraction path set to the build folder, ``ext2spice`` found
+   no new extraction file and wrote nothing, so the simulated netlist kept
+   the old divider lengths. signoff's check of the project's extraction
+   against the schematic caught it. The extraction script now runs inside the
+   build folder and deletes its old outputs first.
+
 Divider held its charge on the drawn core
    With divider diodes of 0.42 um by 20 um, the divider node of the reset
    kept about 1 V while the supply fell, because its gate capacitance held

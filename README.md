@@ -109,4 +109,4 @@ Wall time of one run of each bench in the CI run of commit b9d5d08, averaged ove
 | model | 36 s | 1 | 1 |
 | logic | 1 s | 1 | 0 |
 
-The whole of `.ci/run` took 1,812 s (30.2 minutes) of wall time and 224 CPU minutes on 8 cores, on a clean clone with an empty HOME. The sign-off of the core took about 40 s, the transistor rows of `signoff/vioshift.toml` 1,675 s and its planted faults 99 s. This misses the aim of 25 minutes by about 5 minutes: the extracted core made every transistor run slower, and the shorter sequencer benches, the stopped tester clock, the folded extraction and the longer steps of the supply and startup benches did not win it all back. The skew and drift benches, with their locked 10 samples at five and three corners, take two thirds of the CPU time.
+The whole of `.ci/run` took 1,812 s (30.2 minutes) of wall time and 224 CPU minutes on 8 cores, on a clean clone with an empty HOME. The sign-off of the core took about 40 s, the transistor rows of `signoff/vioshift.toml` 1,675 s and its planted faults 99 s. This misses the aim of 25 minutes by about 5 minutes: the extracted core made every transistor run slower, and the shorter sequencer benches, the stopped tester clock, the folded extraction and the longer steps of the supply and startup benches did not win it all back. The skew and drift benches, with their locked 10 samples at five and three corners, take two thirds of the CPU time. This stands in [signoff/pending](signoff/pending) as `ci_time`. The supply, startup and operation benches take steps of up to 1 ns, 500 ns and 1 ns between events. For each, a comparison against the former step limit gave the same figures: at tt for supply, at ff_hot for startup, and at tt and ss_hot for operation.
