@@ -1,12 +1,13 @@
-# Extraction of the drawn core for simulation
+# Extraction of a drawn cell for simulation
 crashbackups stop
 drc off
+set cell $env(CELL)
 cd build/layout
-file delete -force ls_core.ext ls_core_fingers.spice ls_core.spice
+file delete -force $cell.ext ${cell}_fingers.spice $cell.spice
 
 # Extract with every wire capacitance
-gds read ls_core.gds
-load ls_core
+gds read $cell.gds
+load $cell
 select top cell
 expand
 extract do local
@@ -18,15 +19,15 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
-ext2spice -o ls_core_fingers.spice
+ext2spice -o ${cell}_fingers.spice
 
 # Fold the fingers of each device into one
 # Magic writes parallel fingers as one instance with M, which the kit's models
 # would simulate with the mismatch of a single finger. One device of the summed
 # width and junctions has the mismatch of the whole area.
-set in [open ls_core_fingers.spice r]
-set out [open ls_core.spice w]
-puts $out "* ls_core, extracted by layout/extract.tcl from build/layout/ls_core.gds"
+set in [open ${cell}_fingers.spice r]
+set out [open $cell.spice w]
+puts $out "* $cell, extracted by layout/extract.tcl from build/layout/$cell.gds"
 set folded 0
 while {[gets $in line] >= 0} {
     if {[regexp -nocase {^(X\S+ .*) M=(\d+)\s*$} $line -> body count]} {
@@ -44,5 +45,5 @@ while {[gets $in line] >= 0} {
 }
 close $in
 close $out
-puts "extract: folded $folded multi-finger devices"
+puts "extract: $cell, folded $folded multi-finger devices"
 quit -noprompt
