@@ -1,5 +1,7 @@
 * Tapered output buffer
-.subckt tbuf in out vpwr vgnd
+* VSUB is the substrate under the deep n-well, tapped beside it in the layout
+* so that its node does not float in the extraction, and tied to VSS above.
+.subckt tbuf in out vpwr vgnd vsub
 
 * Taper by four
 xp1 n1 in vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ 2.5x the NMOS for equal edges
