@@ -9,8 +9,8 @@ vvdd vdd 0 {vdd}
 * One pulse, rising at 5 ns and falling at 25 ns at IN, into two lines.
 vin in_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 25n 0 25.1n {vdd})
 rin in_src in_drv 100
-xinv0 in_drv 0 0 vdd vdd in0 sky130_fd_sc_hd__inv_2
-xinv15 in_drv 0 0 vdd vdd in15 sky130_fd_sc_hd__inv_2
+xinv0 0 in_drv 0 0 vdd vdd in0 sky130_fd_sc_hd__nor2_2  $ the interlock gate of vioshift
+xinv15 0 in_drv 0 0 vdd vdd in15 sky130_fd_sc_hd__nor2_2
 
 * Lines at codes 0 and 15
 xline0 in0 out0 0 0 0 0 vdd 0 dline

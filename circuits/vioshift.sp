@@ -4,10 +4,17 @@
 + trim3 trim2 trim1 trim0 sign
 
 * Input selection
-xhsel hin tpulse test vss vss vdd vdd hsel_n sky130_fd_sc_hd__mux2i_1  $ mux2i_1 and inv_2 fall within 0.35 ns at ss, mux2_1 does not
-xhbuf hsel_n vss vss vdd vdd hsel sky130_fd_sc_hd__inv_2
+xhsel hin tpulse test vss vss vdd vdd hsel_n sky130_fd_sc_hd__mux2i_1  $ mux2i_1 falls within 0.35 ns at ss, mux2_1 does not
 xlsel lin tpulse test vss vss vdd vdd lsel_n sky130_fd_sc_hd__mux2i_1
-xlbuf lsel_n vss vss vdd vdd lsel sky130_fd_sc_hd__inv_2
+
+* Interlock
+* Each input, outside test mode, blocks the other path, so HIN and LIN high
+* together hold HO and LO low. Both paths pass the same cells, so the trimmed
+* skew is kept.
+xhlock lsel_n test vss vss vdd vdd hlock sky130_fd_sc_hd__nor2_1  $ LIN high and test mode off
+xllock hsel_n test vss vss vdd vdd llock sky130_fd_sc_hd__nor2_1
+xhgate hlock hsel_n vss vss vdd vdd hsel sky130_fd_sc_hd__nor2_2  $ the input at the output end carries the edge
+xlgate llock lsel_n vss vss vdd vdd lsel sky130_fd_sc_hd__nor2_2
 
 * Code selection
 xcsel3 trim3 tcode3 test vss vss vdd vdd code3 sky130_fd_sc_hd__mux2_1
@@ -18,12 +25,12 @@ xcsel0 trim0 tcode0 test vss vss vdd vdd code0 sky130_fd_sc_hd__mux2_1
 * High-side path
 xhdl hsel hdl vss vss vss vdd vdd vss dline  $ fixed at code 1000 so the low side trims both ways
 xhls hdl hls vdd vss vb vs ls_core
-xhbf hls ho vb vs tbuf
+xhbf hls ho vb vs vss tbuf
 
 * Low-side path
 xldl lsel ldl code0 code1 code2 code3 vdd vss dline
 xlls ldl lls vdd vss vcc vss ls_core
-xlbf lls lo vcc vss tbuf
+xlbf lls lo vcc vss vss tbuf
 
 * Phase detector
 xpd ho lo test sign vcc vdd vss phdet

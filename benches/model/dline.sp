@@ -13,11 +13,14 @@ vin in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
 
 * Drive each line through its own selection cells
 xsel0 in 0 0 0 0 vdd vdd sel0_n sky130_fd_sc_hd__mux2i_1
-xbuf0 sel0_n 0 0 vdd vdd sel0 sky130_fd_sc_hd__inv_2
+xlock0 sel0_n 0 0 0 vdd vdd lock0 sky130_fd_sc_hd__nor2_1
+xgate0 0 sel0_n 0 0 vdd vdd sel0 sky130_fd_sc_hd__nor2_2
 xsel8 in 0 0 0 0 vdd vdd sel8_n sky130_fd_sc_hd__mux2i_1
-xbuf8 sel8_n 0 0 vdd vdd sel8 sky130_fd_sc_hd__inv_2
+xlock8 sel8_n 0 0 0 vdd vdd lock8 sky130_fd_sc_hd__nor2_1
+xgate8 0 sel8_n 0 0 vdd vdd sel8 sky130_fd_sc_hd__nor2_2
 xsel15 in 0 0 0 0 vdd vdd sel15_n sky130_fd_sc_hd__mux2i_1
-xbuf15 sel15_n 0 0 vdd vdd sel15 sky130_fd_sc_hd__inv_2
+xlock15 sel15_n 0 0 0 vdd vdd lock15 sky130_fd_sc_hd__nor2_1
+xgate15 0 sel15_n 0 0 vdd vdd sel15 sky130_fd_sc_hd__nor2_2
 
 * Lines at codes 0, 8 and 15
 xdl0 sel0 dl0 0 0 0 0 vdd 0 dline

@@ -14,7 +14,7 @@ xdl in dl 0 0 0 vdd vdd 0 dline
 
 * Core, loaded by the output buffer and the gate load
 xls dl ls vdd 0 fvdd 0 ls_core
-xbf ls ho fvdd 0 tbuf
+xbf ls ho fvdd 0 0 tbuf
 cho ho 0 1p
 
 * Start the latch reset, and the middle plates at half their pair's voltage

@@ -12,9 +12,10 @@ vvtb vtb 0 {vdd}
 vhin hin_src 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
 xdhin hin_src 0 0 vtb vtb hin sky130_fd_sc_hd__buf_2
 
-* Select HIN, test mode off
+* Select HIN, test mode off, LIN low
 xsel hin 0 0 0 0 vdd vdd sel_n sky130_fd_sc_hd__mux2i_1
-xbuf sel_n 0 0 vdd vdd sel sky130_fd_sc_hd__inv_2
+xlock sel_n 0 0 0 vdd vdd lock sky130_fd_sc_hd__nor2_1  $ the low side's lock gate as load
+xgate 0 sel_n 0 0 vdd vdd sel sky130_fd_sc_hd__nor2_2
 
 * Load with the delay line at code 1000
 xdl sel dl 0 0 0 vdd vdd 0 dline

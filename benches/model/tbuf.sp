@@ -13,7 +13,7 @@ vin in 0 pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)
 xls in ls vdd 0 fvdd 0 ls_core
 
 * Buffer and gate load
-xbf ls ho fvdd 0 tbuf
+xbf ls ho fvdd 0 0 tbuf
 cho ho 0 1p
 
 * Start the latch reset
