@@ -33,6 +33,7 @@ vvs vs_src 0 0
 .meas tran low_trip find v(vcc) when v(xdut.xlls.xsr_porb)={vdrv/3} fall=1
 .meas tran reset_release_v param='max(high_release,low_release)'
 .meas tran reset_trip_v param='min(high_trip,low_trip)'
+.meas tran reset_hysteresis_v param='min(high_release-high_trip,low_release-low_trip)'
 
 .control
 set num_threads=1

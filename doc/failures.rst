@@ -294,3 +294,23 @@ Simulation time of the sequencer decks
    from kit flip-flops to digital models, and the longer decks limit the step
    to 300 ps with a truncation tolerance of 1, which holds delays within 1 ps
    of a 10 ps step. A run now takes about 45 s.
+
+Short input pulse left HO and LO set
+   The minimum-pulse bench sends HIN and LIN pulses from 6 ns down to 0.5 ns.
+   At tt a 0.8 ns pulse left HO and LO high after the input had fallen, and
+   at ss_hot pulses of 1.2 to 1.6 ns did the same. The delay line passes such
+   a pulse shortened to about 0.35 ns, the mirrors turn its rising edge into
+   a set pulse, and the falling edge's reset pulse arrives before the mirrors
+   have recovered, so it stays under the reset decoder's trip. The fix is not
+   built. The stuck outputs are printed as the row short_pulse_stuck and the
+   item stands in the pending list.
+
+Minimum-dwell latch between the delay line and the core
+   A transparent latch (kit dlxtp_1) between each delay line and its core,
+   closed by an XNOR of its output and a copy delayed by two kit delay cells,
+   was meant to hold every pulse at the core for at least the chain's delay.
+   At tt it removed the stuck outputs, but at ss_hot a 0.7 ns pulse from the
+   delay line closed the latch while its output was halfway up, and the
+   latch passed a 1.25 V, 0.5 ns runt that set LO without a reset. The latch
+   was taken out again. A stage that holds a minimum width needs a
+   regenerative element that completes every edge it starts.
