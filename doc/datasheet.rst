@@ -8,16 +8,19 @@ successive-approximation sequencer find the trim code in test mode.
 
 The level shifter couples each edge through a series pair of
 cap_mim_m3_1 capacitors on each side, driven from 1.8 V through thick-oxide
-cascodes, and a level detector on each driver supply holds its latch reset
-while that supply is low.
+cascodes. An under-voltage lockout with hysteresis on each driver supply
+holds its latch reset while that supply is low, and an input interlock holds
+both outputs low while both inputs are high.
 
 Every figure here comes from the sign-off run that ``make test`` makes (the
-bench is named beside each figure). The level-shifter core is simulated from
-its drawn layout, extracted by ``layout/extract.tcl``, and the delay lines,
-buffers, phase detector and kit cells from their schematics with junction
-areas. ``signoff sim signoff/vioshift.toml BENCH --corner CORNER`` repeats
-one bench at one corner. The real-number model in ``model/`` agrees with the
-transistors' HIN to HO delay within 0.2 % at tt (bench model).
+bench is named beside each figure), in the CI run named in the README. The
+level-shifter core, the delay lines, the output buffers and the phase
+detector are simulated from their drawn layouts, extracted by
+``layout/extract.tcl``, and the kit's logic cells from their schematics with
+junction areas. ``signoff sim signoff/vioshift.toml BENCH --corner CORNER``
+repeats one bench at one corner. The real-number model in ``model/`` agrees
+with the transistors' HIN to HO delay within @model_tt % at tt and within
+@model_worst % at the four other corners (bench model).
 
 Pins
 ----
@@ -140,6 +143,51 @@ least two cycles before each rising TPULSE, and SIGN is sampled on the edge
 that ends TPULSE, while both outputs are still high. The tester reads TCODE
 before it leaves test mode and fuses it into TRIM.
 
+Absolute maximum ratings
+------------------------
+
+Stresses beyond these can damage the devices. The ratings are those of the
+SkyWater PDK documentation (device details) for the devices that carry each
+pin, and the worst case is the largest value that a bench of the project
+measured at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin or device
+     - Maximum
+     - Set by
+     - Worst measured
+   * - VDD to VSS
+     - 1.98 V
+     - the specification's range; 1.8 V FETs are rated 0 to 1.95 V
+     - 1.98 V (ff corners)
+   * - HIN, LIN, TEST, TPULSE, TCODE, TRIM to VSS
+     - VDD
+     - 1.8 V FET gates of the kit's logic cells
+     - VDD
+   * - VCC to VSS, VB to VS
+     - 3.63 V
+     - the specification's range; no bench goes higher
+     - 3.63 V (ff corners)
+   * - VS to VSS
+     - 0 to 5 V, 20 V/ns
+     - the coupling capacitors, the phase detector's clamps and the deep
+       n-well junction, at the levels below
+     - 5 V at 20 V/ns (cmti)
+   * - One coupling capacitor
+     - 5.0 V
+     - MiM capacitor, 0 to 5.0 V
+     - @cap_worst V (@cap_where)
+   * - Drain to source of a 1.8 V plate driver
+     - 1.95 V
+     - 1.8 V FETs, 0 to 1.95 V
+     - @plate_worst V (@plate_where)
+   * - Deep n-well to substrate
+     - 16.95 V
+     - breakdown of the kit's junction model
+     - 8.63 V (VS at 5 V, VB 3.63 V above it)
+
 Operating conditions
 --------------------
 
@@ -185,36 +233,74 @@ Operating conditions
 After power-up HO and LO stay low until the next rising edge of their inputs.
 Hold the inputs low or static for the start-up time, because the mirror bias
 takes about 1 us to settle and an edge in that time can be missed on one
-side. The same holds after a dip of a driver supply below the reset level:
-the latch of that side is reset, and its output comes back low.
+side.
+
+Under-voltage lockout
+---------------------
+
+Each core holds its latch reset while its driver supply (VB - VS for HO, VCC
+for LO) is below a rising threshold, and releases it only above that level.
+Once released, the lockout asserts again only when the supply falls below a
+lower, falling threshold, so a drooping bootstrap supply turns HO off
+cleanly instead of leaving the high-side switch half on. After the lockout,
+HO stays low until the next rising edge of HIN above the rising threshold,
+because the latch is set by edges only. The thresholds sit below the lowest
+floating supply of 2.97 V, and the falling threshold above 2.1 V, so a dip of
+the supply to 2 V always resets the latch. The tapered buffer still swings HO
+from rail to rail into 1 pF at the falling threshold (bench uvlo, where HO
+stays at VB until the lockout).
 
 .. list-table::
    :header-rows: 1
 
-   * - Reset level of a driver supply
+   * - Lockout level
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
      - Bench
-   * - Release on a 10 us ramp up (V)
-     - 2.52
-     - 2.71
-     - 2.52
-     - 2.48
-     - 2.26
-     - reset
-   * - Trip on a 10 us ramp down (V)
-     - 2.48
-     - 2.67
-     - 2.48
-     - 2.44
-     - 2.22
+   * - Rising, HO back at the first HIN edge (V)
+     - @uvlo_rising_tt
+     - @uvlo_rising_ss_cold
+     - @uvlo_rising_ss_hot
+     - @uvlo_rising_ff_cold
+     - @uvlo_rising_ff_hot
+     - uvlo
+   * - Falling, HO off with HIN high (V)
+     - @uvlo_falling_tt
+     - @uvlo_falling_ss_cold
+     - @uvlo_falling_ss_hot
+     - @uvlo_falling_ff_cold
+     - @uvlo_falling_ff_hot
+     - uvlo
+   * - Hysteresis of the reset itself, smaller core (V)
+     - @hyst_tt
+     - @hyst_ss_cold
+     - @hyst_ss_hot
+     - @hyst_ff_cold
+     - @hyst_ff_hot
      - reset
 
-The startup bench dips both driver supplies to 0.3, 1 and 2 V for 200 ns with
-either input held high, and HO and LO come back low at every corner.
+The uvlo bench ramps VB - VS from the corner's supply down to 1.6 V in 8 us
+and back up in 8 us. HIN is held high through the fall and the start of the
+rise, then pulses every 200 ns, so the rising level is read to within one
+pulse (about 45 mV). The reset bench reads both cores' reset levels on 10 us
+ramps. The startup bench dips both driver supplies to 0.3, 1 and 2 V for
+200 ns with either input held high, and HO and LO come back low at every
+corner.
+
+Input interlock
+---------------
+
+When HIN and LIN are both high, HO and LO are both held low, and each output
+follows its own input again once the other input falls. The interlock sits
+in the logic ahead of the delay lines and adds one NOR gate to each path,
+the same gate on both sides, so the trimmed skew is kept. In test mode it is
+off, because TPULSE drives both paths at once. The interlock bench drives
+overlapping inputs in both orders, both together, and a HIN pulse inside a
+LIN pulse: it found @interlock_errors wrong output states and
+@interlock_overlap ns with HO and LO both high at every corner.
 
 Characteristics
 ---------------
@@ -315,6 +401,30 @@ worst of 10 fixed-seed mismatch samples at each corner.
      - 0
      - 0
      - pulse
+   * - Shortest input pulse passed, with every longer one (ns)
+     - @mp_tt
+     - @mp_ss_cold
+     - @mp_ss_hot
+     - @mp_ff_cold
+     - @mp_ff_hot
+     - 10
+     - minpulse
+   * - Outputs left high after a short pulse (printed)
+     - @st_tt
+     - @st_ss_cold
+     - @st_ss_hot
+     - @st_ff_cold
+     - @st_ff_hot
+     -
+     - minpulse
+   * - Model delay error (%)
+     - @me_tt
+     - @me_ss_cold
+     - @me_ss_hot
+     - @me_ff_cold
+     - @me_ff_hot
+     - 10 at tt
+     - model
    * - Smallest mirror pulse swing (% of the driver supply)
      - 85.9
      - 92.7
@@ -404,24 +514,72 @@ against the 16.95 V breakdown of the kit's junction model.
 Layout
 ------
 
-The level-shifter core is drawn (``layout/ls_core.tcl``, 103.1 um by
-137.4 um, 14,168 um2). The top level takes the area and edge of its floating
-deep n-well (7,627 um2, 354 um) from the layout build for the junction to
+Every analog block is drawn by a short Magic script in ``layout/`` from the
+kit's device generators, and the high-side and low-side copies of each are
+one drawn cell, so they match by construction. Each has its own sign-off
+configuration in ``signoff/`` with DRC, LVS and one row on the block alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Matching drawn
+     - Own row
+   * - ls_core
+     - 110.8 by 137.4
+     - @area_ls_core
+     - capacitors, mirror halves and decoders mirrored about one axis,
+       equal plate routes
+     - core_cmti
+   * - dline
+     - 37.1 by 24.9
+     - @area_dline
+     - fifteen unit capacitors in one row with dummies, bits in
+       common-centroid order
+     - dline_step
+   * - tbuf
+     - 33.2 by 16.5
+     - @area_tbuf
+     - stages in signal order in its own deep n-well
+     - tbuf_delay
+   * - phdet
+     - 71.7 by 21.7
+     - @area_phdet
+     - high-side and low-side halves mirrored about one axis
+     - phdet_offset
+
+The top level takes the area and edge of the core's floating deep n-well
+(@dnw_area um2, @dnw_perimeter um) from the layout build for the junction to
 the substrate, and the p-well inside it as nine tenths of that area. The
-bottom plates' capacitance to the substrate comes with the extracted core
-(about 12 fF on each driven plate and 4 fF on each middle plate, with the
-routes). The delay lines, buffers and phase detector are not drawn yet and
-carry estimated wire loads at the top level.
+bottom plates' capacitance to the substrate comes with the extracted core,
+and the buffer's deep n-well capacitance with the extracted buffer. The top
+level is not drawn, and its HO, LO and TPULSE routes carry estimated loads
+(15 fF, 15 fF and 5 fF).
+
+.. image:: ls_core_layout.png
+
+.. image:: dline_layout.png
+
+.. image:: tbuf_layout.png
+
+.. image:: phdet_layout.png
 
 Known limits
 ------------
 
-- The reset level follows the NMOS threshold and the poly resistor. At the
-  five corners it trips between 2.22 and 2.67 V and releases between 2.26
-  and 2.71 V, but at crossings of the ranges beyond them (sf at 125 C, and ff
-  at 125 C with high resistors) it trips at 2.16 V or lower (1.98 V at
-  worst), and a 200 ns dip to 2 V left HO or LO set there. Dips to 0.3 V and 1 V reset the
-  latch at every crossing that ``make crossings`` runs.
+- The lockout levels follow the NMOS threshold and the poly resistor. At
+  crossings of the ranges beyond the five corners (sf at 125 C, and ff at
+  125 C with high resistors) the reset tripped at 2.16 V or lower (1.98 V at
+  worst) and a 200 ns dip to 2 V left HO or LO set there. Those crossings
+  were run (``make crossings``) before the lockout had its hysteresis, which
+  lowers the falling level by about 0.15 V, so they are worse now.
+- An input pulse of about the core's recovery time, 0.8 ns at tt and 1.2 to
+  1.6 ns at ss_hot, can leave HO or LO high after the input has fallen
+  (minimum-pulse bench, printed as short_pulse_stuck). Shorter pulses are
+  swallowed by the delay line, and longer ones pass. Keep input pulses at
+  least @min_pulse_worst ns long, or zero.
 - The rising and falling skews of one path pair can differ in sign, because
   the sense inverter of the delay line has its own threshold mismatch, so the
   code found for the rising edge does not trim the falling edge.
