@@ -1,8 +1,8 @@
 # vioshift
 
-vioshift is the high-side gate path of a 5 V half-bridge pre-driver on SKY130. A 1.8 V PWM edge on HIN reaches the high-side gate (HO) through a capacitive level shifter that holds its state while the switch node VS slews at 10 V/ns. Complementary edges drive two matched series pairs of cap_mim_m3_1 coupling capacitors through thick-oxide cascodes, floating N-type and P-type current mirrors pass the differential edge current and block the common-mode current, and NAND gates with asymmetric thresholds set and reset a latch. A level detector on the floating supply holds the latch reset below about 2.2 to 2.7 V, so HO comes up low after power-up and after any dip of the supply, and the latch drives a tapered buffer into a 1 pF gate load.
+vioshift is the high-side gate path of a 5 V half-bridge pre-driver on SKY130. A 1.8 V PWM edge on HIN reaches the high-side gate (HO) through a capacitive level shifter that holds its state while the switch node VS slews at 10 V/ns. Complementary edges drive two matched series pairs of cap_mim_m3_1 coupling capacitors through thick-oxide cascodes, floating N-type and P-type current mirrors pass the differential edge current and block the common-mode current, and NAND gates with asymmetric thresholds set and reset a latch. An under-voltage lockout with about 0.15 V of hysteresis holds the latch reset while the floating supply is below its rising threshold (2.3 to 2.8 V over the corners), so HO comes up low after power-up and turns off cleanly when the bootstrap supply droops, and the latch drives a tapered buffer into a 1 pF gate load.
 
-The low-side input (LIN) takes the same circuit, referred to ground, to LO behind a current-starved delay line with a 4-bit trim code. The high side carries a copy of the line fixed at mid-scale, so the two paths match and the trim only removes mismatch. In test mode a SystemVerilog sequencer drives one pulse into both paths, reads the sign of their skew from a phase detector, and finds the code by successive approximation, so that a production tester can read and fuse it.
+The low-side input (LIN) takes the same circuit, referred to ground, to LO behind a current-starved delay line with a 4-bit trim code. An input interlock holds HO and LO low while HIN and LIN are both high. The high side carries a copy of the line fixed at mid-scale, so the two paths match and the trim only removes mismatch. In test mode a SystemVerilog sequencer drives one pulse into both paths, reads the sign of their skew from a phase detector, and finds the code by successive approximation, so that a production tester can read and fuse it.
 
 ```
              VDD domain (1.8 V)           floating domain VB/VS (3.3 V, deep n-well)
@@ -18,7 +18,16 @@ The [datasheet](doc/datasheet.rst) gives the pins, conditions and characteristic
 
 ## Layout
 
-The level-shifter core (`ls_core`: edge driver, the four coupling capacitors, the floating mirrors and the latch with its reset) is drawn by `layout/ls_core.tcl` from the kit's Magic device generators. It is 103.1 um by 137.4 um (14,168 um2, `ls_core.area_um2` of the ls_core sign-off run). The floating part sits in a deep n-well of 7,627 um2 with its n-well ring, and the 1.8 V edge driver and the capacitors sit on the substrate below it. The four capacitors are identical and mirrored about the core's vertical axis, as are the A and B halves of the mirrors and the set and reset decoders, and the two plate routes are 21.85 um each on metal3. `make layout` writes `build/layout/ls_core.gds` and the project's own extraction of it (`layout/extract.tcl`), in which the fingers of each transistor are folded into one device. `signoff run signoff/ls_core.toml` checks DRC (KLayout and Magic), LVS and that extraction against the schematic, runs `core_cmti` on the extracted core at the five corners, and catches the planted layout fault (a plate route drawn to the other side's capacitor).
+Every analog block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators: the level-shifter core (`ls_core`: edge driver, the four coupling capacitors, the floating mirrors, and the latch with its lockout), the delay line (`dline`), the output buffer (`tbuf`) and the phase detector (`phdet`). The high-side and low-side copies of each block are one drawn cell. `make layout` writes each cell's GDS in `build/layout/` and the project's own extraction of it (`layout/extract.tcl`), in which the fingers of each transistor are folded into one device, and every transistor row of `signoff/vioshift.toml` simulates those extractions.
+
+| Cell | Size | Area (`CELL.area_um2`) | Matching drawn | Own configuration and row |
+|---|---|---|---|---|
+| ls_core | 110.8 um by 137.4 um | @area_ls_core um2 | capacitors, mirror halves and decoders mirrored about one axis, equal 21.85 um plate routes on metal3, floating part in a deep n-well of @dnw_area um2 | `signoff/ls_core.toml` (locked limits), `core_cmti`, planted layout fault |
+| dline | 37.1 um by 24.9 um | @area_dline um2 | fifteen unit capacitors in one row with dummies, bits in common-centroid order | `signoff/dline.toml`, `dline_step` |
+| tbuf | 33.2 um by 16.5 um | @area_tbuf um2 | stages in signal order, in a deep n-well of its own so the high-side copy floats on VS | `signoff/tbuf.toml`, `tbuf_delay` |
+| phdet | 71.7 um by 21.7 um | @area_phdet um2 | high-side and low-side halves mirrored about one axis | `signoff/phdet.toml`, `phdet_offset` |
+
+Each configuration checks DRC (KLayout and Magic), LVS and the extraction against the schematic, and runs its row on the extracted cell at the five corners. The areas are those of the sign-off runs named below.
 
 ![ls_core layout](doc/ls_core_layout.png)
 
