@@ -42,7 +42,9 @@ set devices {
 
     xdv1  nfet_g5v0d10v5    0.42  2     1   fvdd  fvdd  d     fvss
     xdv2  nfet_g5v0d10v5    0.42  2     1   d     d     fvss  fvss
-    xsn   nfet_g5v0d10v5    0.42  1     1   x1    d     fvss  fvss
+    xsn   nfet_g5v0d10v5    0.42  1.16  1   x1    d     fvss  fvss
+    xsh   nfet_g5v0d10v5    0.42  2.6   1   x1    d     h     fvss
+    xhs   nfet_g5v0d10v5    0.42  0.5   1   h     porb  fvss  fvss
     xld   res_high_po_0p35  0.35  600   20  fvdd  -     x1    fvss
     xcx1  pfet_g5v0d10v5    2     2     1   fvdd  x1    fvdd  fvdd
     xcpor nfet_g5v0d10v5    2     2     1   fvss  porb  fvss  fvss
@@ -102,7 +104,7 @@ set float_rows {
     n {{}
        {0.6 {xns2 xns1 xnia xns3} {xnr1 xnr2 xnib}}
        {0.6 {xkpa xnoa xnda xcga} {xkpb xnob xndb xcgb}}
-       {0.6 {xbc xbd} {xnq1 xnq2 xno xnb3 xnb2 xnb1 xsn xcpor xnp2}}}
+       {0.6 {xbc xbd} {xnq1 xnq2 xno xnb3 xnb2 xnb1 xsn xsh xhs xcpor xnp2}}}
     p {{}
        {0.6 {xps2 xps1 xpia xps3} {xpr1 xpr2 xpib}}
        {0.6 {xkna xpoa xpda} {xknb xpob xpdb}}
@@ -114,7 +116,7 @@ set float_rows {
 set inner {
     xdrv {m rin fin pr pf nr nf}
     xfm  {vb rep pda pdb}
-    xsr  {d x1 porb nai nbi setb s1 s2 rstb r1 q qb q1 b1 b2}
+    xsr  {d x1 h porb nai nbi setb s1 s2 rstb r1 q qb q1 b1 b2}
 }
 
 # Inner nets of the core, labelled so the own extraction keeps their names
