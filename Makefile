@@ -32,12 +32,13 @@ tools-test:
 	    grep -q 'Failed	0$$' build/tools-test.log; \
 	done
 
-# Sign off every configuration
+# Sign off every configuration, and fail once all have run
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
-	    signoff run $$config; \
-	done
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: not signed off:$$failed"; exit 1; fi
 
 test: build tools-test logic-test signoff
 	@echo "Pending items:"

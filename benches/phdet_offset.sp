@@ -91,8 +91,8 @@ xpil il xl vcc vcc sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xnil il xl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Output buffers and gate loads, VS held at 0 V in test mode
-xhbf ih ho vcc 0 tbuf
-xlbf il lo vcc 0 tbuf
+xhbf ih ho vcc 0 0 tbuf
+xlbf il lo vcc 0 0 tbuf
 cho ho 0 1p
 clo lo 0 1p
 cwho ho 0 15f  $ route to the detector and pad
