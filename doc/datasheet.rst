@@ -302,6 +302,11 @@ overlapping inputs in both orders, both together, and a HIN pulse inside a
 LIN pulse: it found @interlock_errors wrong output states and
 @interlock_overlap ns with HO and LO both high at every corner.
 
+The interlock is no dead-time generator. When one input falls while the
+other is high, one output turns off as the other turns on, within the
+trimmed skew, so the two gate edges overlap in the buffers. Leave dead time
+between the inputs as you would without the interlock.
+
 Characteristics
 ---------------
 

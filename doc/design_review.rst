@@ -8,7 +8,9 @@ later review of the plan and the specification, each checked here by the
 shortest simulation that shows it. The third holds the faults of the first
 schematic and of its crossed corners, and the fourth the review of the plan
 changes that fixed them, made by reading and hand calculation before the core
-was drawn.
+was drawn. The last holds the review of the under-voltage lockout, the input
+interlock and the minimum-width stage, made by reading and by small
+simulations of the kit's cells before the lockout was drawn.
 
 First review
 ------------
@@ -272,3 +274,60 @@ parasitic, the cascoded drivers' sag and recovery at 20 V/ns in both plate
 states, the recovery of the 1:1 mirror pulses inside 2 ns at ss_cold, the
 release level of the detector over the corners and its crossing with the
 low resistor corner, and the supply and delay budgets.
+
+Review of the protections
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The first minimum-width stage, a transparent latch closed by an XNOR
+       of its output and a delayed copy, passes pulses of 0.20 to 0.36 ns at
+       tt (0.53 to 0.73 ns at ss, -40 C) as runts of about the same width,
+       because the latch closes only after its own D-to-Q delay and the
+       XNOR's. A runt at the core can set the latch without a reset, as the
+       short pulse did before.
+     - high
+     - The latch was dropped. The stage is a majority gate of the input, the
+       inverted delayed output and its own output, which holds its state
+       through its own feedback and so completes every transition it starts.
+     - ``minpulse`` at every corner (``short_pulse_stuck``), and a 25 ps
+       sweep from 1.3 to 0.8 ns at tt, ss_hot and ff_cold.
+   * - U2
+     - The lockout levels have little margin against the project's limits
+       once resistor corners and mismatch are added. The reviewer's rebuild
+       gave a sigma of about 25 mV on the release level and 9 mV on the
+       hysteresis at tt, and low resistors raise the release level by 0.06
+       to 0.12 V.
+     - medium
+     - The five corners already run high resistors at ss and low resistors
+       at ff. The levels were centred in the window (release at most
+       2.79 V, trip at least 2.15 V, hysteresis at least 0.14 V on the
+       drawn core). Mismatch is printed, and the crossed corners stay open
+       with the reset levels, because the window from 2.1 V to 2.85 V is
+       narrower than the threshold's spread.
+     - ``reset`` and ``uvlo`` at every corner; ``reset_release_mismatch``,
+       ``reset_trip_mismatch`` and ``uvlo_hysteresis_mismatch`` (printed);
+       ``reset_level_crossings`` in the pending list.
+   * - U3
+     - With HIN and LIN both high, LIN falling turns LO off and HO on within
+       the trimmed skew, so the two gate edges overlap in the buffers.
+     - low
+     - None in the circuit. The interlock behaves as the project asks (each
+       output follows its own input again once the other input falls), and
+       the datasheet asks for dead time between the inputs.
+     - ``interlock`` (overlap of the two outputs above half supply).
+
+The same review found sound the interlock with both inputs rising together
+(each NOR2 output stays below 0.9 V at tt and crosses half supply for 58 ps
+at ss, 125 C), the delay budget with the added cells, and the lockout's
+supply current. It did not check the drawn blocks, the lockout's nodes under
+switch-node slews, or start-up with fast ramps, which the cmti, function and
+startup benches cover on the drawn core.
