@@ -3,7 +3,7 @@
 # Devices
 # Sizes are those of the schematic. A device of several fingers shares
 # its width equally among them. Multi-finger switches keep the node n on
-# their inner columns (drain), so the trim capacitance hangs off the outer ones.
+# their inner column (drain), so the trim capacitance hangs off the outer ones.
 #   name  model           w     l     fingers  drain  gate  source
 set devices {
     xnd   nfet_01v8       2     0.15  1   b     in    vss
@@ -34,8 +34,14 @@ set devices {
 }
 
 # Rows, left to right
-set nrow {xnd xr xtn3 xtn2 xtn1 xtn0 xns xnm xno xnb0 xnb1 xnb2 xnb3}
-set prow {xpd xtp3 xtp2 xtp1 xtp0 xps xpm xpo xpb0 xpb1 xpb2 xpb3}
+# The logic rows face each other across channel 1. The switch row holds
+# every device on the node n, each PMOS switch beside its NMOS partner, so
+# n stays on one short track above the row and the trim nets leave below it.
+# The output buffer follows the sense inverter in the same row, which keeps
+# s and t local. Every other pair is mirrored, so rings of one well type abut.
+set prow {xpd xpb3 xpb2 xpb1 xpb0}
+set nrow {xnd xnb3 xnb2 xnb1 xnb0}
+set srow {xr xtn3 xtp3 xtp2 xtn2 xtn1 xtp1 xtp0 xtn0 xns xps xnm xpm xno xpo}
 
 # Trim capacitor array
 # One unit is a PMOS of w=2 l=0.6 in accumulation. The order nests every
@@ -48,6 +54,8 @@ set order {d 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 d}
 # Rules and pitches (um)
 set track_pitch 0.6
 set channel_margin 0.9
+set n_gap 2.4
+set n_margin 0.5
 set wire 0.26
 set strap_space 0.4
 set gate_offset {nfet 0.275 pfet 0.32}
@@ -100,11 +108,14 @@ proc place {cellname name x y {orientation 0}} {
 # A column is {net x y}; the gate is {net x {pad rows}}, with the strap on
 # the left ring line. Fingers alternate source and drain columns. Thin-oxide
 # gates shorter than 0.26 um take their poly contacts alternately at the
-# bottom and the top. Both pad rows are joined in every device, since a lone
-# pad of a short gate is under the metal1 area rule.
+# bottom and the top. Both pad rows are joined in such a device, since a
+# lone pad of a short gate is under the metal1 area rule. Devices listed in
+# top_pads have their contacts at the top only, and their diffusion stands
+# below the centre of the cell by the amount in lowered.
 proc terminals {name cx cy width} {
-    global device gate_offset
+    global device gate_offset top_pads lowered
     lassign [dict get $device $name] model w l count drain gate source
+    if {$name in $top_pads} {set cy [expr {$cy - [dict get $lowered $name]}]}
     if {[string match res_* $model]} {
         set reach [expr {$l / 2.0 + 1.0}]
         return [list [list $drain [expr {$cx - $reach}] $cy] [list $source [expr {$cx + $reach}] $cy]]
@@ -121,7 +132,7 @@ proc terminals {name cx cy width} {
     for {set k 0} {$k < $count} {incr k} {
         set xf [expr {$cx + ($k + 0.5 - $count / 2.0) * $pitch}]
         foreach sign {1 -1} {
-            if {!$interleaved || $sign == ($k % 2 ? 1 : -1)} {
+            if {$interleaved ? $sign == ($k % 2 ? 1 : -1) : $sign == 1 || $name ni $top_pads} {
                 dict lappend rows [expr {$cy + $sign * $pad}] $xf
             }
         }
@@ -205,7 +216,7 @@ set device [dict create]
 foreach {name model w l count drain gate source} $devices {
     dict set device $name [list $model $w $l $count $drain $gate $source]
 }
-if {[lsort [concat $nrow $prow]] ne [lsort [dict keys $device]]} {
+if {[lsort [concat $prow $nrow $srow]] ne [lsort [dict keys $device]]} {
     error "the rows and the device table list different devices"
 }
 
@@ -215,36 +226,55 @@ load dline
 snap internal
 
 # Generate the devices
-# Each guard ring carries metal on its channel side, where the rail runs.
+# Each guard ring carries metal on the side of its rail only: the logic
+# rows toward their shared channel, the switch row on its lower side. The
+# switches keep first metal only at the column ends where their straps
+# leave (n at the top, the trim net at the bottom), which takes most of the
+# side wall between n and the trim nets out of the device. Gates in the
+# switch row are contacted at the top only, where their straps leave, so
+# no strap runs the height of a device.
 puts "dline: generating [dict size $device] devices and the capacitor unit"
 set cell [dict create]
-foreach name $nrow {
+set top_pads {}
+set lowered [dict create]
+foreach name [concat $prow $nrow $srow] {
     lassign [dict get $device $name] model w l count
-    if {[string match res_* $model]} {
-        lassign [generate $model [list w $w l $l viagl 100]] cellname height width
+    set options [list w [expr {$w / $count}] l $l nf $count]
+    if {$name in $prow} {
+        lappend options viagb 100
+    } elseif {$name in $nrow} {
+        lappend options viagt 100
     } else {
-        lassign [generate $model [list w [expr {$w / $count}] l $l nf $count viagt 100]] cellname width height
+        lappend options viagb 100
+    }
+    if {[string match xt* $name]} {
+        lappend options viadrn +1 viasrc -1
+    }
+    if {$name in $srow && ($count == 1 || $l >= 0.26)} {
+        set full [lindex [generate $model $options] 2]
+        lappend options botc 0
+        lappend top_pads $name
+        dict set lowered $name [expr {($full - [lindex [generate $model $options] 2]) / 2.0}]
+    }
+    if {[string match res_* $model]} {
+        lassign [generate $model [list w $w l $l viagr 100]] cellname height width
+    } else {
+        lassign [generate $model $options] cellname width height
     }
     dict set cell $name [list $cellname $width $height]
 }
-foreach name $prow {
-    lassign [dict get $device $name] model w l count
-    dict set cell $name [list {*}[generate $model [list w [expr {$w / $count}] l $l nf $count viagb 100]]]
-}
 lassign [generate pfet_01v8 [list {*}$units nf 1 viagl 100 viagr 100]] unit unit_width unit_height
 
-# Place the rows in slots
+# Place the logic rows in slots
 # A slot holds an NMOS and its PMOS partner on one centre line, so the nets
 # that they share meet in the same columns. Neighbouring rings either abut
 # or stand at least 0.6 um apart, to avoid a tap spacing error between them.
 set edge [dict create]
-set nheight 0.0
 set pheight 0.0
+set nheight 0.0
 set center [dict create]
 foreach name $nrow {
-    set members [list n $name]
-    set partner [regsub n $name p]
-    if {$partner in $prow} {lappend members p $partner}
+    set members [list n $name p [regsub n $name p]]
     set x 0.0
     foreach {rowname member} $members {
         if {[dict exists $edge $rowname]} {
@@ -271,40 +301,87 @@ foreach name $nrow {
         set ${rowname}height [expr {max([set ${rowname}height], $height)}]
     }
 }
-set nright [dict get $edge n]
-set pright [dict get $edge p]
+
+# Place the switch row
+# A ring abuts the ring on its left when both are of one well type and the
+# left one is as tall or at least 0.4 um taller. A shorter one's ring metal
+# would end beside the gate bars on the shared side, and a little taller
+# one's would end a corner's width from the bottom metal of this ring.
+# Other rings stand 0.6 um apart, which also clears the tap to well spacing.
+set sheight 0.0
+set x 0.0
+set previous ""
+set previous_height 0.0
+foreach name $srow {
+    lassign [dict get $cell $name] cellname width height
+    set type [expr {[string match *pfet* [lindex [dict get $device $name] 0]] ? "p" : "n"}]
+    set left_height($name) $previous_height
+    set abutted($name) [expr {$previous eq $type && ($previous_height == $height || $previous_height > $height + 0.4)}]
+    if {$previous ne "" && !$abutted($name)} {
+        set x [expr {$x + 0.6}]
+    }
+    set previous_height $height
+    dict set center $name [list [expr {$x + $width / 2.0}] [expr {-$height / 2.0}]]
+    dict set well $name $type
+    set x [expr {$x + $width}]
+    set previous $type
+    set sheight [expr {max($sheight, $height)}]
+}
+set sright $x
 
 # Centre the capacitor array under the switches
-set switches [lmap name {xtn3 xtn2 xtn1 xtn0} {lindex [dict get $center $name] 0}]
+set switches [lmap name [lsearch -all -inline $srow xt*] {lindex [dict get $center $name] 0}]
 set middle [expr {([tcl::mathfunc::min {*}$switches] + [tcl::mathfunc::max {*}$switches]) / 2.0}]
 set array_left [expr {$middle - [llength $order] * $unit_width / 2.0}]
 
+# List the nets that the switch row takes from the logic
+set down {}
+foreach name $srow {
+    foreach net [lrange [dict get $device $name] 4 6] {
+        if {$net ni {n s t out - vss vdd c0 c1 c2 c3} && $net ni $down} {lappend down $net}
+    }
+}
+
 # Collect the straps
-# Channel 1 lies between the rows, channel 2 between the n row and the
-# array. The capacitor columns of the NMOS switches go down to channel 2,
-# and only the first of each bit also goes up to meet the PMOS switch, which
-# keeps channel 1 clear of the other capacitor straps.
-proc collect_straps {lift} {
-    global nrow prow center cell order array_left unit_width
+# Channel 1 lies between the logic rows, channel 2 between the n row and
+# the switch row, channel 3 between the switch row and the array. The local
+# channel just above the switch row holds n on its lowest track, and s, t
+# and out beyond the end of n. A column's via sits at the end that faces
+# its strap, to keep the strap off the device.
+proc collect_straps {} {
+    global prow nrow srow center cell device order array_left unit_width down
     set straps {}
-    foreach rowname {n p} names [list $nrow $prow] rail {vss vdd} shift [list 0.0 $lift] {
+    foreach rowname {p n s} names [list $prow $nrow $srow] {
         foreach name $names {
             lassign [dict get $center $name] cx cy
+            lassign [dict get $device $name] model w l count
+            set half [expr {[string match res_* $model] ? 0.0 : $w / $count / 2.0}]
             set width [lindex [dict get $cell $name] 1]
-            foreach terminal [terminals $name $cx [expr {$cy + $shift}] $width] {
+            foreach terminal [terminals $name $cx $cy $width] {
                 lassign $terminal net x data
                 if {$net eq "-"} continue
-                set kind [expr {[llength $data] > 1 ? "gate" : "column"}]
-                if {$net eq $rail} {
-                    lappend straps [list rail $rowname $net $x $data $kind]
-                    continue
+                if {[llength $data] > 1} {
+                    set kind gate
+                } else {
+                    set kind column
+                    set data [list $data $half]
                 }
-                if {$rowname eq "n" && [string match c? $net]} {
-                    lappend straps [list 2 $rowname $net $x $data $kind]
-                    if {[info exists up($net)]} continue
-                    set up($net) $x
+                if {$net in {vss vdd}} {
+                    set where [list rail]
+                } elseif {$rowname eq "p"} {
+                    set where [list 1]
+                } elseif {$rowname eq "n"} {
+                    set where [expr {$net in $down ? {1 2} : {1}}]
+                } elseif {$net in {n s t out}} {
+                    set where [list local]
+                } elseif {[string match c? $net]} {
+                    set where [list 3]
+                } else {
+                    set where [list 2]
                 }
-                lappend straps [list 1 $rowname $net $x $data $kind]
+                foreach channel $where {
+                    lappend straps [list $channel $rowname $net $x $data $kind]
+                }
             }
         }
     }
@@ -312,21 +389,22 @@ proc collect_straps {lift} {
     foreach bit $order {
         if {$bit ne "d"} {
             set x [expr {$array_left + ($k + 0.5) * $unit_width}]
-            lappend straps [list 2 array c$bit $x {} unit]
+            lappend straps [list 3 array c$bit $x {} unit]
         }
         incr k
     }
     return $straps
 }
-# Order the tracks of both channels
+
+# Order the tracks of the channels
 # The array moves along the row from its centred place until the straps of
-# channel 2 allow an order.
+# channel 3 allow an order.
 set centred $array_left
 for {set step 0} {$step < 80} {incr step} {
     set array_left [expr {$centred + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.025}]
-    set straps [collect_straps 0.0]
+    set straps [collect_straps]
     set found 1
-    foreach channel {1 2} low {n array} high {p n} {
+    foreach channel {1 2 3 local} low {n s array s} high {p n s -} {
         set below {}
         set above {}
         foreach strap $straps {
@@ -336,6 +414,7 @@ for {set step 0} {$step < 80} {incr step} {
             if {$rowname eq $high} {lappend above [list $net $x]}
         }
         if {[catch {set tracks($channel) [order_tracks $below $above]}]} {
+            if {$channel != 3} {error "no track order in channel $channel"}
             set found 0
             break
         }
@@ -343,30 +422,44 @@ for {set step 0} {$step < 80} {incr step} {
     if {$found} break
 }
 if {!$found} {error "no place for the capacitor array"}
+if {[dict get $tracks(local) n] != 0} {error "n is not on the lowest local track"}
 puts [format "dline: capacitor array %.3f um off the switches' centre" [expr {$array_left - $centred}]]
 
-# Stack the rows and channels
-set count1 [expr {[tcl::mathfunc::max {*}[dict values $tracks(1)]] + 1}]
-set count2 [expr {[tcl::mathfunc::max {*}[dict values $tracks(2)]] + 1}]
-set prail [expr {2 * $channel_margin + ($count1 - 1) * $track_pitch}]
+# Stack the rows, the channels and the rails
+foreach channel {1 2 3 local} {
+    set depth($channel) [expr {[tcl::mathfunc::max {*}[dict values $tracks($channel)]] + 1}]
+}
+set prail [expr {2 * $channel_margin + ($depth(1) - 1) * $track_pitch}]
 set track_base(1) $channel_margin
-set track_base(2) [expr {-$nheight - $channel_margin - ($count2 - 1) * $track_pitch}]
-set array_top [expr {$track_base(2) - $channel_margin}]
+set track_base(2) [expr {-$nheight - $channel_margin - ($depth(2) - 1) * $track_pitch}]
+set track_base(local) [expr {$track_base(2) - $n_gap - ($depth(local) - 1) * $track_pitch}]
+set stop [expr {$track_base(local) - $n_margin}]
+set sbottom [expr {$stop - $sheight}]
+set rail(s,vss) [expr {$sbottom - 0.6}]
+set rail(s,vdd) [expr {$sbottom - 1.2}]
+set rail(n,vss) 0.0
+set rail(p,vdd) $prail
+set track_base(3) [expr {$rail(s,vdd) - $channel_margin - ($depth(3) - 1) * $track_pitch}]
+set array_top [expr {$track_base(3) - $channel_margin}]
 set array_y [expr {$array_top - $unit_height / 2.0}]
-foreach channel {1 2} {
+foreach channel {1 2 3 local} {
     dict for {net k} $tracks($channel) {
         set track($channel,$net) [expr {$track_base($channel) + $k * $track_pitch}]
     }
 }
-set straps [collect_straps $prail]
 foreach name $prow {
     lassign [dict get $center $name] cx cy
     dict set center $name [list $cx [expr {$cy + $prail}]]
 }
-puts "dline: channel 1 holds $count1 tracks, channel 2 holds $count2"
+foreach name $srow {
+    lassign [dict get $center $name] cx cy
+    dict set center $name [list $cx [expr {$cy + $stop}]]
+}
+set straps [collect_straps]
+puts "dline: channels of $depth(1), $depth(2), $depth(3) and $depth(local) tracks"
 
 # Place the devices
-foreach name [concat $nrow $prow] {
+foreach name [concat $prow $nrow $srow] {
     lassign [dict get $center $name] cx cy
     set orientation [expr {$name eq "xr" ? 90 : 0}]
     place [lindex [dict get $cell $name] 0] $name $cx $cy $orientation
@@ -409,24 +502,28 @@ set ends {}
 set unit_pad [expr {[dict get $units w] / 2.0 + 0.32}]
 foreach strap $straps {
     lassign $strap where rowname net x data kind
+    if {$where eq "rail"} {
+        set yt $rail($rowname,$net)
+    } else {
+        set yt $track($where,$net)
+    }
     switch $kind {
         gate {
-            set toward [expr {$rowname eq "n" ? 1 : -1}]
-            set y0 [gate_bars $x $data $toward]
+            set rows [dict keys $data]
+            set middle [expr {([tcl::mathfunc::min {*}$rows] + [tcl::mathfunc::max {*}$rows]) / 2.0}]
+            set y0 [gate_bars $x $data [expr {$yt > $middle ? 1 : -1}]]
         }
         unit {
             set y0 [expr {$array_y + $unit_pad}]
             via $x $y0
         }
         default {
-            set y0 $data
+            lassign $data y half
+            set y0 [expr {$y + ($yt > $y ? 1 : -1) * max(0.0, $half - 0.32)}]
             via $x $y0
         }
     }
-    if {$where eq "rail"} {
-        set yt [expr {$net eq "vss" ? 0.0 : $prail}]
-    } else {
-        set yt $track($where,$net)
+    if {$where ne "rail"} {
         dict lappend span $where,$net $x
         foreach other $ends {
             lassign $other key xo
@@ -441,25 +538,53 @@ foreach strap $straps {
 }
 
 # Draw the tracks
-foreach channel {1 2} {
-    foreach net [dict keys $tracks($channel)] {
-        set xs [dict get $span $channel,$net]
-        wire metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] $track($channel,$net) \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] $track($channel,$net) $wire
+foreach key [dict keys $span] {
+    set xs [dict get $span $key]
+    wire metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] $track($key) \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] $track($key) $wire
+}
+
+# Tie the switch row's rings to its rails
+# An NMOS ring drops a metal1 stub to VSS from its middle, clear of a
+# taller neighbour's gate bars. A PMOS ring jumps over the VSS rail on
+# metal2 to VDD from its left corner, clear of its columns. A PMOS ring that
+# abuts another takes its tie through the shared side. Bottom metal of
+# abutting rings of one height is joined across their shared corner.
+foreach name $srow {
+    lassign [dict get $center $name] cx cy
+    lassign [dict get $cell $name] cellname width height
+    set y [expr {$cy - $height / 2.0}]
+    if {$abutted($name) && $left_height($name) == $height} {
+        wire metal1 [expr {$cx - $width / 2.0 - 0.1}] $y [expr {$cx - $width / 2.0 + 0.1}] $y 0.23
+    }
+    if {[dict get $well $name] eq "n"} {
+        wire metal1 $cx $y $cx $rail(s,vss) 0.4
+    } elseif {!$abutted($name)} {
+        set x [expr {$cx - $width / 2.0}]
+        via $x $y
+        wire metal2 $x $y $x $rail(s,vdd) $wire
+        via $x $rail(s,vdd)
     }
 }
 
 # Draw the rails and the wells
-set left [expr {min(0.0, $array_left)}]
-set right [expr {max($nright, $pright, $array_right) + 1.0}]
+set starts [list 0.0 $array_left]
+dict for {name place} $center {
+    lappend starts [expr {[lindex $place 0] - [lindex [dict get $cell $name] 1] / 2.0}]
+}
+set left [expr {[tcl::mathfunc::min {*}$starts] - 1.0}]
+set right [expr {max([dict get $edge n], [dict get $edge p], $sright, $array_right) + 1.0}]
 wire metal1 0.0 0.0 $right 0.0 0.3
-wire metal1 0.0 $prail $pright $prail 0.3
+wire metal1 $left $prail [dict get $edge p] $prail 0.3
+wire metal1 [expr {$left + 1.0}] $rail(s,vss) $right $rail(s,vss) 0.3
+wire metal1 $left $rail(s,vdd) $sright $rail(s,vdd) 0.3
+wire metal1 $left $rail(s,vdd) $left $prail 0.3
 rect nwell [expr {-$well_margin}] [expr {$prail - $well_margin}] \
-    [expr {$pright + $well_margin}] [expr {$prail + $pheight + $well_margin}]
+    [expr {[dict get $edge p] + $well_margin}] [expr {$prail + $pheight + $well_margin}]
 rect nwell [expr {$array_left - $well_margin}] [expr {$array_top - $unit_height - $well_margin}] \
     [expr {$array_right + $well_margin}] [expr {$array_top + $well_margin}]
 
-# Join the array's ring to the n rail beyond the right end
+# Join the array's ring to both VSS rails beyond the right end
 wire metal1 $array_right $array_y $right $array_y 0.3
 wire metal1 $right $array_y $right 0.0 0.3
 
@@ -469,21 +594,21 @@ proc name_track {name x y} {
     label $name c metal1
 }
 set index 0
-foreach port {in out d0 d1 d2 d3 vdd vss} {
+foreach {channel port} {1 in local out 1 d0 1 d1 1 d2 1 d3 - vdd - vss} {
     incr index
     switch $port {
         vdd {name_track VDD 0.2 $prail}
         vss {name_track VSS 0.2 0.0}
         default {
-            set x [tcl::mathfunc::min {*}[dict get $span 1,$port]]
-            name_track [string toupper $port] $x $track(1,$port)
+            set x [tcl::mathfunc::min {*}[dict get $span $channel,$port]]
+            name_track [string toupper $port] $x $track($channel,$port)
         }
     }
     port make $index
 }
-foreach net {b n s t db0 db1 db2 db3 c0 c1 c2 c3} {
-    set x [tcl::mathfunc::min {*}[dict get $span 1,$net]]
-    name_track $net $x $track(1,$net)
+foreach {channel net} {1 b local s local t 1 db0 1 db1 1 db2 1 db3 local n 3 c0 3 c1 3 c2 3 c3} {
+    set x [tcl::mathfunc::min {*}[dict get $span $channel,$net]]
+    name_track $net $x $track($channel,$net)
 }
 
 # Flatten the devices into the cell
