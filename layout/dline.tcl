@@ -54,8 +54,8 @@ set order {d 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 d}
 # Rules and pitches (um)
 set track_pitch 0.6
 set channel_margin 0.9
-set n_gap 2.4
-set n_margin 0.5
+set local_gap 2.4
+set local_margin 0.5
 set wire 0.26
 set strap_space 0.4
 set gate_offset {nfet 0.275 pfet 0.32}
@@ -154,8 +154,9 @@ proc gate_bars {x rows toward} {
 
 # Assign the tracks of a channel, counted from the bottom
 # A strap from below that shares its column with a strap from above must
-# end on a lower track. Nets whose spans stand apart share a track.
-proc order_tracks {below above} {
+# end on a lower track. Nets whose spans stand apart share a track. Nets in
+# first are placed before the others.
+proc order_tracks {below above {first {}}} {
     global strap_space
     set span [dict create]
     foreach strap [concat $below $above] {
@@ -168,6 +169,8 @@ proc order_tracks {below above} {
         }
     }
     set nets [lsort [dict keys $span]]
+    set nets [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
     set lower [dict create]
     foreach net $nets {dict set lower $net {}}
     foreach low $below {
@@ -227,10 +230,11 @@ snap internal
 
 # Generate the devices
 # Each guard ring carries metal on the side of its rail only: the logic
-# rows toward their shared channel, the switch row on its lower side. The
-# switches keep first metal only at the column ends where their straps
-# leave (n at the top, the trim net at the bottom), which takes most of the
-# side wall between n and the trim nets out of the device. Gates in the
+# rows toward their shared channel, the switch row on its lower side.
+# Devices in the switch row keep first metal only at the column ends where
+# their straps leave (drains at the top, sources at the bottom), which takes
+# most of the side wall between n, s, t and their neighbours out of the
+# device. Gates in the
 # switch row are contacted at the top only, where their straps leave, so
 # no strap runs the height of a device.
 puts "dline: generating [dict size $device] devices and the capacitor unit"
@@ -239,15 +243,14 @@ set top_pads {}
 set lowered [dict create]
 foreach name [concat $prow $nrow $srow] {
     lassign [dict get $device $name] model w l count
-    set options [list w [expr {$w / $count}] l $l nf $count]
-    if {$name in $prow} {
-        lappend options viagb 100
-    } elseif {$name in $nrow} {
-        lappend options viagt 100
-    } else {
-        lappend options viagb 100
+    if {[string match res_* $model]} {
+        lassign [generate $model [list w $w l $l viagr 100]] cellname height width
+        dict set cell $name [list $cellname $width $height]
+        continue
     }
-    if {[string match xt* $name]} {
+    set options [list w [expr {$w / $count}] l $l nf $count]
+    lappend options [expr {$name in $nrow ? "viagt" : "viagb"}] 100
+    if {$name in $srow} {
         lappend options viadrn +1 viasrc -1
     }
     if {$name in $srow && ($count == 1 || $l >= 0.26)} {
@@ -256,12 +259,7 @@ foreach name [concat $prow $nrow $srow] {
         lappend top_pads $name
         dict set lowered $name [expr {($full - [lindex [generate $model $options] 2]) / 2.0}]
     }
-    if {[string match res_* $model]} {
-        lassign [generate $model [list w $w l $l viagr 100]] cellname height width
-    } else {
-        lassign [generate $model $options] cellname width height
-    }
-    dict set cell $name [list $cellname $width $height]
+    dict set cell $name [generate $model $options]
 }
 lassign [generate pfet_01v8 [list {*}$units nf 1 viagl 100 viagr 100]] unit unit_width unit_height
 
@@ -343,11 +341,12 @@ foreach name $srow {
 }
 
 # Collect the straps
-# Channel 1 lies between the logic rows, channel 2 between the n row and
-# the switch row, channel 3 between the switch row and the array. The local
-# channel just above the switch row holds n on its lowest track, and s, t
-# and out beyond the end of n. A column's via sits at the end that faces
-# its strap, to keep the strap off the device.
+# Channel 1 lies between the logic rows, channel 2 between the NMOS logic
+# row and the switch row, channel 3 between the switch row and the array.
+# The local channel just above the switch row holds n on its lowest track,
+# and s, t and out beyond the end of n. A column's via sits 0.32 um inside
+# the end that faces its strap, which keeps the strap off the device and
+# clears the gate bar.
 proc collect_straps {} {
     global prow nrow srow center cell device order array_left unit_width down
     set straps {}
@@ -398,7 +397,10 @@ proc collect_straps {} {
 
 # Order the tracks of the channels
 # The array moves along the row from its centred place until the straps of
-# channel 3 allow an order.
+# channel 3 allow an order. In the local channel n takes the lowest track,
+# and t the lowest free one next, since the delay is most sensitive to them
+# after s.
+array set first {1 {} 2 {} 3 {} local {n t}}
 set centred $array_left
 for {set step 0} {$step < 80} {incr step} {
     set array_left [expr {$centred + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.025}]
@@ -413,7 +415,7 @@ for {set step 0} {$step < 80} {incr step} {
             if {$rowname eq $low} {lappend below [list $net $x]}
             if {$rowname eq $high} {lappend above [list $net $x]}
         }
-        if {[catch {set tracks($channel) [order_tracks $below $above]}]} {
+        if {[catch {set tracks($channel) [order_tracks $below $above $first($channel)]}]} {
             if {$channel != 3} {error "no track order in channel $channel"}
             set found 0
             break
@@ -432,8 +434,8 @@ foreach channel {1 2 3 local} {
 set prail [expr {2 * $channel_margin + ($depth(1) - 1) * $track_pitch}]
 set track_base(1) $channel_margin
 set track_base(2) [expr {-$nheight - $channel_margin - ($depth(2) - 1) * $track_pitch}]
-set track_base(local) [expr {$track_base(2) - $n_gap - ($depth(local) - 1) * $track_pitch}]
-set stop [expr {$track_base(local) - $n_margin}]
+set track_base(local) [expr {$track_base(2) - $local_gap - ($depth(local) - 1) * $track_pitch}]
+set stop [expr {$track_base(local) - $local_margin}]
 set sbottom [expr {$stop - $sheight}]
 set rail(s,vss) [expr {$sbottom - 0.6}]
 set rail(s,vdd) [expr {$sbottom - 1.2}]
