@@ -539,7 +539,7 @@ configuration in ``signoff/`` with DRC, LVS and one row on the block alone.
        equal plate routes
      - core_cmti
    * - dline
-     - 37.1 by 24.9
+     - 45.4 by 32.2
      - @area_dline
      - fifteen unit capacitors in one row with dummies, bits in
        common-centroid order

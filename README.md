@@ -23,7 +23,7 @@ Every analog block is drawn by a short Magic Tcl script in `layout/` from the ki
 | Cell | Size | Area (`CELL.area_um2`) | Matching drawn | Own configuration and row |
 |---|---|---|---|---|
 | ls_core | 110.8 um by 137.4 um | @area_ls_core um2 | capacitors, mirror halves and decoders mirrored about one axis, equal 21.85 um plate routes on metal3, floating part in a deep n-well of @dnw_area um2 | `signoff/ls_core.toml` (locked limits), `core_cmti`, planted layout fault |
-| dline | 37.1 um by 24.9 um | @area_dline um2 | fifteen unit capacitors in one row with dummies, bits in common-centroid order | `signoff/dline.toml`, `dline_step` |
+| dline | 45.4 um by 32.2 um | @area_dline um2 | fifteen unit capacitors in one row with dummies, bits in common-centroid order | `signoff/dline.toml`, `dline_step` |
 | tbuf | 33.2 um by 16.5 um | @area_tbuf um2 | stages in signal order, in a deep n-well of its own so the high-side copy floats on VS | `signoff/tbuf.toml`, `tbuf_delay` |
 | phdet | 71.7 um by 21.7 um | @area_phdet um2 | high-side and low-side halves mirrored about one axis | `signoff/phdet.toml`, `phdet_offset` |
 
