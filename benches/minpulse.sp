@@ -1,4 +1,5 @@
 Minimum input pulse
+* Written by benches/tools/ladder.tcl; edit that script, not this deck.
 .include ../circuits/blocks.sp
 .include ../circuits/vioshift.sp
 .include rig.sp
@@ -7,39 +8,47 @@ Minimum input pulse
 .param vdd=1.8 vdrv=3.3
 
 * Pulses of falling width
-* HIN takes pulses of 6, 5, 4, 3, 2.5, 2, 1.6, 1.2, 0.8, 0.5 ns every 14 ns, and LIN the
-* same pulses 7 ns later, so the inputs never overlap.
+* HIN takes pulses of 4, 3, 2, 1.6, 1.4, 1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5 ns
+* every 14 ns, and LIN the same pulses 7 ns later, so the inputs
+* never overlap.
 vhin hin_src 0 pwl(0 0
-+ 10n 0 10.1n {vdd} 16n {vdd} 16.1n 0
-+ 24n 0 24.1n {vdd} 29n {vdd} 29.1n 0
-+ 38n 0 38.1n {vdd} 42n {vdd} 42.1n 0
-+ 52n 0 52.1n {vdd} 55n {vdd} 55.1n 0
-+ 66n 0 66.1n {vdd} 68.5n {vdd} 68.6n 0
-+ 80n 0 80.1n {vdd} 82n {vdd} 82.1n 0
-+ 94n 0 94.1n {vdd} 95.6n {vdd} 95.7n 0
-+ 108n 0 108.1n {vdd} 109.2n {vdd} 109.3n 0
-+ 122n 0 122.1n {vdd} 122.8n {vdd} 122.9n 0
-+ 136n 0 136.1n {vdd} 136.5n {vdd} 136.6n 0)
++ 10n 0 10.1n {vdd} 14n {vdd} 14.1n 0
++ 24n 0 24.1n {vdd} 27n {vdd} 27.1n 0
++ 38n 0 38.1n {vdd} 40n {vdd} 40.1n 0
++ 52n 0 52.1n {vdd} 53.6n {vdd} 53.7n 0
++ 66n 0 66.1n {vdd} 67.4n {vdd} 67.5n 0
++ 80n 0 80.1n {vdd} 81.2n {vdd} 81.3n 0
++ 94n 0 94.1n {vdd} 95.1n {vdd} 95.2n 0
++ 108n 0 108.1n {vdd} 109n {vdd} 109.1n 0
++ 122n 0 122.1n {vdd} 122.9n {vdd} 123n 0
++ 136n 0 136.1n {vdd} 136.8n {vdd} 136.9n 0
++ 150n 0 150.1n {vdd} 150.7n {vdd} 150.8n 0
++ 164n 0 164.1n {vdd} 164.6n {vdd} 164.7n 0
++ 178n 0 178.1n {vdd} 178.5n {vdd} 178.6n 0)
 vlin lin_src 0 pwl(0 0
-+ 17n 0 17.1n {vdd} 23n {vdd} 23.1n 0
-+ 31n 0 31.1n {vdd} 36n {vdd} 36.1n 0
-+ 45n 0 45.1n {vdd} 49n {vdd} 49.1n 0
-+ 59n 0 59.1n {vdd} 62n {vdd} 62.1n 0
-+ 73n 0 73.1n {vdd} 75.5n {vdd} 75.6n 0
-+ 87n 0 87.1n {vdd} 89n {vdd} 89.1n 0
-+ 101n 0 101.1n {vdd} 102.6n {vdd} 102.7n 0
-+ 115n 0 115.1n {vdd} 116.2n {vdd} 116.3n 0
-+ 129n 0 129.1n {vdd} 129.8n {vdd} 129.9n 0
-+ 143n 0 143.1n {vdd} 143.5n {vdd} 143.6n 0)
++ 17n 0 17.1n {vdd} 21n {vdd} 21.1n 0
++ 31n 0 31.1n {vdd} 34n {vdd} 34.1n 0
++ 45n 0 45.1n {vdd} 47n {vdd} 47.1n 0
++ 59n 0 59.1n {vdd} 60.6n {vdd} 60.7n 0
++ 73n 0 73.1n {vdd} 74.4n {vdd} 74.5n 0
++ 87n 0 87.1n {vdd} 88.2n {vdd} 88.3n 0
++ 101n 0 101.1n {vdd} 102.1n {vdd} 102.2n 0
++ 115n 0 115.1n {vdd} 116n {vdd} 116.1n 0
++ 129n 0 129.1n {vdd} 129.9n {vdd} 130n 0
++ 143n 0 143.1n {vdd} 143.8n {vdd} 143.9n 0
++ 157n 0 157.1n {vdd} 157.7n {vdd} 157.8n 0
++ 171n 0 171.1n {vdd} 171.6n {vdd} 171.7n 0
++ 185n 0 185.1n {vdd} 185.5n {vdd} 185.6n 0)
 vtest test_src 0 0
 vvs vs_src 0 0
 
-.tran 100p 157n
+.tran 100p 199n
 .save v(ho) v(lo)
 
 * Pulses passed
-* A pulse passes when both outputs reach 90 % of the driver supply. Every
-* output must be low again before the next pulse, whether its pulse passed or not.
+* A pulse passes when both outputs reach 90 % of the driver supply and are
+* low again before the next pulse. Every output must be low by then, whether
+* its pulse passed or not.
 .meas tran ho_max1 max v(ho) from=10n to=24n
 .meas tran ho_end1 find v(ho) at=23.9n
 .meas tran lo_max1 max v(lo) from=17n to=31n
@@ -80,6 +89,18 @@ vvs vs_src 0 0
 .meas tran ho_end10 find v(ho) at=149.9n
 .meas tran lo_max10 max v(lo) from=143n to=157n
 .meas tran lo_end10 find v(lo) at=156.9n
+.meas tran ho_max11 max v(ho) from=150n to=164n
+.meas tran ho_end11 find v(ho) at=163.9n
+.meas tran lo_max11 max v(lo) from=157n to=171n
+.meas tran lo_end11 find v(lo) at=170.9n
+.meas tran ho_max12 max v(ho) from=164n to=178n
+.meas tran ho_end12 find v(ho) at=177.9n
+.meas tran lo_max12 max v(lo) from=171n to=185n
+.meas tran lo_end12 find v(lo) at=184.9n
+.meas tran ho_max13 max v(ho) from=178n to=192n
+.meas tran ho_end13 find v(ho) at=191.9n
+.meas tran lo_max13 max v(lo) from=185n to=199n
+.meas tran lo_end13 find v(lo) at=198.9n
 .meas tran pass1 param='(ho_max1>0.9*vdrv)*(lo_max1>0.9*vdrv)*(ho_end1<vdrv/2)*(lo_end1<vdrv/2)'
 .meas tran pass2 param='(ho_max2>0.9*vdrv)*(lo_max2>0.9*vdrv)*(ho_end2<vdrv/2)*(lo_end2<vdrv/2)'
 .meas tran pass3 param='(ho_max3>0.9*vdrv)*(lo_max3>0.9*vdrv)*(ho_end3<vdrv/2)*(lo_end3<vdrv/2)'
@@ -90,6 +111,9 @@ vvs vs_src 0 0
 .meas tran pass8 param='(ho_max8>0.9*vdrv)*(lo_max8>0.9*vdrv)*(ho_end8<vdrv/2)*(lo_end8<vdrv/2)'
 .meas tran pass9 param='(ho_max9>0.9*vdrv)*(lo_max9>0.9*vdrv)*(ho_end9<vdrv/2)*(lo_end9<vdrv/2)'
 .meas tran pass10 param='(ho_max10>0.9*vdrv)*(lo_max10>0.9*vdrv)*(ho_end10<vdrv/2)*(lo_end10<vdrv/2)'
+.meas tran pass11 param='(ho_max11>0.9*vdrv)*(lo_max11>0.9*vdrv)*(ho_end11<vdrv/2)*(lo_end11<vdrv/2)'
+.meas tran pass12 param='(ho_max12>0.9*vdrv)*(lo_max12>0.9*vdrv)*(ho_end12<vdrv/2)*(lo_end12<vdrv/2)'
+.meas tran pass13 param='(ho_max13>0.9*vdrv)*(lo_max13>0.9*vdrv)*(ho_end13<vdrv/2)*(lo_end13<vdrv/2)'
 .meas tran all1 param='pass1'
 .meas tran all2 param='all1*pass2'
 .meas tran all3 param='all2*pass3'
@@ -100,8 +124,11 @@ vvs vs_src 0 0
 .meas tran all8 param='all7*pass8'
 .meas tran all9 param='all8*pass9'
 .meas tran all10 param='all9*pass10'
-.meas tran min_pulse_ns param='all1 ? 6-(all2*1+all3*1+all4*1+all5*0.5+all6*0.5+all7*0.4+all8*0.4+all9*0.4+all10*0.3) : 99'
-.meas tran stuck_outputs param='(ho_end1>vdrv/2)+(lo_end1>vdrv/2)+(ho_end2>vdrv/2)+(lo_end2>vdrv/2)+(ho_end3>vdrv/2)+(lo_end3>vdrv/2)+(ho_end4>vdrv/2)+(lo_end4>vdrv/2)+(ho_end5>vdrv/2)+(lo_end5>vdrv/2)+(ho_end6>vdrv/2)+(lo_end6>vdrv/2)+(ho_end7>vdrv/2)+(lo_end7>vdrv/2)+(ho_end8>vdrv/2)+(lo_end8>vdrv/2)+(ho_end9>vdrv/2)+(lo_end9>vdrv/2)+(ho_end10>vdrv/2)+(lo_end10>vdrv/2)'
+.meas tran all11 param='all10*pass11'
+.meas tran all12 param='all11*pass12'
+.meas tran all13 param='all12*pass13'
+.meas tran min_pulse_ns param='all1 ? 4-(all2*1+all3*1+all4*0.4+all5*0.2+all6*0.2+all7*0.1+all8*0.1+all9*0.1+all10*0.1+all11*0.1+all12*0.1+all13*0.1) : 99'
+.meas tran stuck_outputs param='(ho_end1>vdrv/2)+(lo_end1>vdrv/2)+(ho_end2>vdrv/2)+(lo_end2>vdrv/2)+(ho_end3>vdrv/2)+(lo_end3>vdrv/2)+(ho_end4>vdrv/2)+(lo_end4>vdrv/2)+(ho_end5>vdrv/2)+(lo_end5>vdrv/2)+(ho_end6>vdrv/2)+(lo_end6>vdrv/2)+(ho_end7>vdrv/2)+(lo_end7>vdrv/2)+(ho_end8>vdrv/2)+(lo_end8>vdrv/2)+(ho_end9>vdrv/2)+(lo_end9>vdrv/2)+(ho_end10>vdrv/2)+(lo_end10>vdrv/2)+(ho_end11>vdrv/2)+(lo_end11>vdrv/2)+(ho_end12>vdrv/2)+(lo_end12>vdrv/2)+(ho_end13>vdrv/2)+(lo_end13>vdrv/2)'
 
 .control
 set num_threads=1

@@ -23,13 +23,24 @@ xcsel1 trim1 tcode1 test vss vss vdd vdd code1 sky130_fd_sc_hd__mux2_1
 xcsel0 trim0 tcode0 test vss vss vdd vdd code0 sky130_fd_sc_hd__mux2_1
 
 * High-side path
+* After its delay line, each path holds every level for the delay of its own
+* copy, so a short pulse reaches the core whole or not at all. A pulse of about
+* the core's recovery time would otherwise set the latch and lose its reset.
 xhdl hsel hdl vss vss vss vdd vdd vss dline  $ fixed at code 1000 so the low side trims both ways
-xhls hdl hls vdd vss vb vs ls_core
+xhmw hdl hnd hcore vss vss vdd vdd hcore sky130_fd_sc_hd__maj3_2  $ output fed back, so it completes every edge it starts
+xhd1 hcore vss vss vdd vdd hd1 sky130_fd_sc_hd__dlygate4sd3_1  $ two give about 1 ns at tt, over the core's recovery
+xhd2 hd1 vss vss vdd vdd hd2 sky130_fd_sc_hd__dlygate4sd3_1
+xhnd hd2 vss vss vdd vdd hnd sky130_fd_sc_hd__inv_1
+xhls hcore hls vdd vss vb vs ls_core
 xhbf hls ho vb vs vss tbuf
 
 * Low-side path
 xldl lsel ldl code0 code1 code2 code3 vdd vss dline
-xlls ldl lls vdd vss vcc vss ls_core
+xlmw ldl lnd lcore vss vss vdd vdd lcore sky130_fd_sc_hd__maj3_2
+xld1 lcore vss vss vdd vdd ld1 sky130_fd_sc_hd__dlygate4sd3_1
+xld2 ld1 vss vss vdd vdd ld2 sky130_fd_sc_hd__dlygate4sd3_1
+xlnd ld2 vss vss vdd vdd lnd sky130_fd_sc_hd__inv_1
+xlls lcore lls vdd vss vcc vss ls_core
 xlbf lls lo vcc vss vss tbuf
 
 * Phase detector
