@@ -301,9 +301,9 @@ Short input pulse left HO and LO set
    at ss_hot pulses of 1.2 to 1.6 ns did the same. The delay line passes such
    a pulse shortened to about 0.35 ns, the mirrors turn its rising edge into
    a set pulse, and the falling edge's reset pulse arrives before the mirrors
-   have recovered, so it stays under the reset decoder's trip. The fix is not
-   built. The stuck outputs are printed as the row short_pulse_stuck and the
-   item stands in the pending list.
+   have recovered, so it stays under the reset decoder's trip. Each path now
+   holds a minimum width after its delay line (see below), and the row
+   short_pulse_stuck holds the stuck outputs at zero.
 
 Minimum-dwell latch between the delay line and the core
    A transparent latch (kit dlxtp_1) between each delay line and its core,
@@ -312,5 +312,8 @@ Minimum-dwell latch between the delay line and the core
    At tt it removed the stuck outputs, but at ss_hot a 0.7 ns pulse from the
    delay line closed the latch while its output was halfway up, and the
    latch passed a 1.25 V, 0.5 ns runt that set LO without a reset. The latch
-   was taken out again. A stage that holds a minimum width needs a
-   regenerative element that completes every edge it starts.
+   was taken out again. The stage that replaced it is a kit majority gate
+   (maj3_2) of the line's output, its own output, and that output delayed by
+   two kit delay cells and inverted. With its own output as one input it is a
+   bistable loop whenever the other two disagree, so it completes every edge
+   that it starts and holds each level for the chain's delay.
