@@ -1,12 +1,19 @@
 # Pulse ladder deck writer
 #
 # Writes the minimum-pulse deck: HIN pulses of falling width, each followed
-# by the same pulse on LIN 7 ns later, and the measures that read them.
+# by the same pulse on LIN 6 ns later, and the measures that read them. The
+# widths step by 25 ps where the delay line starts to pass a pulse, because a
+# stuck output shows only in a band of input widths narrower than 50 ps.
 # tclsh benches/tools/ladder.tcl OUTPUT [WIDTH ...]   (widths in ns, falling)
 
-set step 14.0
+set step 12.0
+set offset 6.0
 set first 10.0
-set widths {4 3 2 1.6 1.4 1.2 1.1 1.0 0.9 0.8 0.7 0.6 0.5}
+set widths {4 2 1.4}
+for {set index 0} {$index <= 20} {incr index} {
+    lappend widths [format %.3f [expr {1.3 - 0.025 * $index}]]
+}
+lappend widths 0.7 0.6 0.5
 
 # Return a PWL list of pulses of the given widths, the first at start
 proc pulses {start widths} {
@@ -41,14 +48,14 @@ if {[llength $argv] > 1} {
 }
 set previous inf
 foreach width $widths {
-    if {![string is double -strict $width] || $width <= 0 || $width >= $previous || $width >= $step - 7} {
-        puts stderr "ladder: widths must be positive, falling and under [expr {$step - 7}] ns: $widths"
+    if {![string is double -strict $width] || $width <= 0 || $width >= $previous || $width >= $offset} {
+        puts stderr "ladder: widths must be positive, falling and under [format %g $offset] ns: $widths"
         exit 2
     }
     set previous $width
 }
 set count [llength $widths]
-set end [expr {$first + $count * $step + 7}]
+set end [expr {$first + $count * $step + $offset}]
 
 set channel [open $output w]
 puts $channel "Minimum input pulse"
@@ -61,11 +68,11 @@ puts $channel ".include idle_tester.sp"
 puts $channel ".param vdd=1.8 vdrv=3.3"
 puts $channel ""
 puts $channel "* Pulses of falling width"
-puts $channel "* HIN takes pulses of [join $widths {, }] ns"
-puts $channel "* every [format %g $step] ns, and LIN the same pulses 7 ns later, so the inputs"
-puts $channel "* never overlap."
+puts $channel "* HIN takes $count pulses from [lindex $widths 0] ns down to [lindex $widths end] ns every"
+puts $channel "* [format %g $step] ns, and LIN the same pulses [format %g $offset] ns later, so the inputs never"
+puts $channel "* overlap. The widths are listed in the sources below."
 source $channel vhin hin_src [pulses $first $widths]
-source $channel vlin lin_src [pulses [expr {$first + 7}] $widths]
+source $channel vlin lin_src [pulses [expr {$first + $offset}] $widths]
 puts $channel "vtest test_src 0 0"
 puts $channel "vvs vs_src 0 0"
 puts $channel ""
@@ -78,7 +85,7 @@ puts $channel "* low again before the next pulse. Every output must be low by th
 puts $channel "* its pulse passed or not."
 set time $first
 for {set index 1} {$index <= $count} {incr index} {
-    set late [expr {$time + 7}]
+    set late [expr {$time + $offset}]
     puts $channel [format ".meas tran ho_max%d max v(ho) from=%gn to=%gn" $index $time [expr {$time + $step}]]
     puts $channel [format ".meas tran ho_end%d find v(ho) at=%gn" $index [expr {$time + $step - 0.1}]]
     puts $channel [format ".meas tran lo_max%d max v(lo) from=%gn to=%gn" $index $late [expr {$late + $step}]]
