@@ -580,11 +580,12 @@ Known limits
   worst) and a 200 ns dip to 2 V left HO or LO set there. Those crossings
   were run (``make crossings``) before the lockout had its hysteresis, which
   lowers the falling level by about 0.15 V, so they are worse now.
-- An input pulse of about the core's recovery time, 0.8 ns at tt and 1.2 to
-  1.6 ns at ss_hot, can leave HO or LO high after the input has fallen
-  (minimum-pulse bench, printed as short_pulse_stuck). Shorter pulses are
-  swallowed by the delay line, and longer ones pass. Keep input pulses at
-  least @min_pulse_worst ns long, or zero.
+- Each path holds every level for at least the delay of two kit delay cells
+  (about 1 ns at tt and 2 ns at ss) after its delay line, so an input pulse
+  just long enough to pass the delay line reaches HO or LO stretched to that
+  width, and a shorter one is swallowed. Without that stage, a pulse of about
+  the core's recovery time set the latch and lost its reset (see the design
+  failures).
 - The rising and falling skews of one path pair can differ in sign, because
   the sense inverter of the delay line has its own threshold mismatch, so the
   code found for the rising edge does not trim the falling edge.
