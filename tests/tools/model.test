@@ -130,6 +130,47 @@ test delays-no-log {a model run with no log fails} -body {
     model_delays [file join $scratch none.log]
 } -returnCodes error -match glob -result {*no log file*}
 
+test width-shorter {the minimum width is the shorter of the two levels} -body {
+    list [format %.3f [min_width {min_width_high_ns 1.05 min_width_low_ns 0.98}]] \
+        [format %.3f [min_width {min_width_high_ns 0.97 min_width_low_ns 1.02}]]
+} -result {0.980 0.970}
+
+test width-garbled {a minimum width that is not a number fails} -body {
+    min_width {min_width_high_ns 1.0 min_width_low_ns 0.9x}
+} -returnCodes error -match glob -result {*minimum width '0.9x' is not a positive number*}
+
+test width-negative {a negative minimum width fails} -body {
+    min_width {min_width_high_ns -1.0 min_width_low_ns 1.0}
+} -returnCodes error -match glob -result {*'-1.0' is not a positive number*}
+
+test protect-count {the failure count of a protection run is read} -body {
+    protect_failures [file join $cases protect_two.log]
+} -result 2
+
+test protect-garbled {a failure count that is not a whole number fails} -body {
+    protect_failures [file join $cases protect_garbled.log]
+} -returnCodes error -match glob -result {*model_protect_failures is '1.5', not a count*}
+
+test protect-missing {a protection run that printed no count fails} -body {
+    protect_failures [file join $cases model_no_fall.log]
+} -returnCodes error -match glob -result {*model_protect_failures is missing*}
+
+test protect-model {the model passes its protection testbench at the defaults} -setup {
+    set env(SIGNOFF_DIR) $scratch
+} -body {
+    run_protect {vdd_v 1.8 vdrv_v 3.3}
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+} -result 0
+
+test protect-broken {a testbench that does not compile fails} -setup {
+    set env(SIGNOFF_DIR) $scratch
+} -body {
+    run_protect {vdd_v 1.8 no_such_parameter 1.0}
+} -cleanup {
+    unset env(SIGNOFF_DIR)
+} -returnCodes error -match glob -result {*failed on protect_tb*}
+
 test no-environment {the command fails outside a bench run} -body {
     exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER tclsh $script
 } -returnCodes error -match glob -result {*is not set*}
