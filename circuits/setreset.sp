@@ -10,8 +10,8 @@
 * about 0.15 V below the release level before the lockout asserts again.
 xdv1 fvdd fvdd d fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ upper, about 1 uA, short so D follows a falling supply
 xdv2 d d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lower, same size
-xsn x1 d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor
-xsh x1 d h fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second sensor, on while released
+xsn x1 d fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sensor
+xsh x1 d h fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ second sensor, on while released
 xhs h porb fvss fvss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ hysteresis switch
 xld fvdd x1 fvss sky130_fd_pr__res_high_po_0p35 l=600  $ about 570 kOhm
 

@@ -42,8 +42,8 @@ set devices {
 
     xdv1  nfet_g5v0d10v5    0.42  2     1   fvdd  fvdd  d     fvss
     xdv2  nfet_g5v0d10v5    0.42  2     1   d     d     fvss  fvss
-    xsn   nfet_g5v0d10v5    0.42  1.16  1   x1    d     fvss  fvss
-    xsh   nfet_g5v0d10v5    0.42  2.6   1   x1    d     h     fvss
+    xsn   nfet_g5v0d10v5    0.42  1.21  1   x1    d     fvss  fvss
+    xsh   nfet_g5v0d10v5    0.42  3.6   1   x1    d     h     fvss
     xhs   nfet_g5v0d10v5    0.42  0.5   1   h     porb  fvss  fvss
     xld   res_high_po_0p35  0.35  600   20  fvdd  -     x1    fvss
     xcx1  pfet_g5v0d10v5    2     2     1   fvdd  x1    fvdd  fvdd
