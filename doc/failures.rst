@@ -317,3 +317,13 @@ Minimum-dwell latch between the delay line and the core
    two kit delay cells and inverted. With its own output as one input it is a
    bistable loop whenever the other two disagree, so it completes every edge
    that it starts and holds each level for the chain's delay.
+
+Lockout hysteresis against the 2 V dip
+   The first hysteresis of the lockout (a second sensor of half the first's
+   strength) lowered the falling level at ff_hot to 2.15 V. In the startup
+   bench the bootstrap capacitor holds VB - VS at 2.13 V at the bottom of
+   the 200 ns dip to 2 V, so the lockout did not trip there and HO stayed
+   set. The sensor was lengthened to 1.21 um, which raises both levels by
+   about 30 mV, and the second sensor to 3.6 um, which narrows the
+   hysteresis to 0.12 to 0.20 V. The falling level at ff_hot is now 2.22 V,
+   where the dip trips it, and the release level at ss_cold 2.81 V.
