@@ -313,7 +313,12 @@ Characteristics
 The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold and ss_hot (1.62 V, 2.97 V,
 -40 C and 125 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V,
 3.63 V, -40 C and 125 C, resistors and capacitors low). Skew figures are the
-worst of 10 fixed-seed mismatch samples at each corner.
+worst of 10 fixed-seed mismatch samples at each corner. The skew after the
+search is the difference of the HIN to HO and LIN to LO delays, each taken
+from its own input pin, with LIN pulsed 12 ns after HIN, because the
+interlock holds both outputs low while both inputs are high. The untrimmed
+skew comes from the first TPULSE in test mode, where one edge drives both
+paths.
 
 .. list-table::
    :header-rows: 1
