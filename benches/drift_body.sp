@@ -16,7 +16,7 @@
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 vtest test_src 0 pwl(0 0 10n 0 10.1n {search*vdd} 320n {search*vdd} 320.1n 0)
 vstart start_src 0 pwl(0 0 10n 0 10.1n {vdd})
-vhin hin_src 0 pwl(0 0 {edge_at} 0 {edge_at+0.1n} {vdd})
+vhin hin_src 0 pwl(0 0 {edge_at} 0 {edge_at+0.1n} {vdd} {edge_at+10n} {vdd} {edge_at+10.1n} 0)
 vlin lin_src 0 pwl(0 0 {edge_at+12n} 0 {edge_at+12.1n} {vdd})
 vvs vs_src 0 0
 
@@ -24,9 +24,9 @@ vvs vs_src 0 0
 .save v(hin) v(lin) v(ho) v(lo)
 
 * Measure
-* LIN rises 12 ns after HIN, because the interlock holds both outputs low
-* while both inputs are high, so the skew is the difference of the two
-* paths' delays from their input pins.
+* HIN is high for 10 ns and LIN rises 12 ns after it, because the interlock
+* holds both outputs low while both inputs are high, so the skew is the
+* difference of the two paths' delays from their input pins.
 .meas tran hin_rise when v(hin)={vdd/2} rise=1 from={edge_at-5n}
 .meas tran lin_rise when v(lin)={vdd/2} rise=1 from={edge_at-5n}
 .meas tran ho_rise when v(ho)={vdrv/2} rise=1 from={edge_at-5n}
