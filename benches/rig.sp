@@ -38,3 +38,9 @@ xsign sign 0 0 vtb vtb sign_load sky130_fd_sc_hd__inv_1
 * rests at VSS, VF at VDD and A and B about 0.7 V above their floating ground.
 .ic v(xdut.xhls.ma)=0.35 v(xdut.xhls.mb)={(vdd+0.7)/2}
 .ic v(xdut.xlls.ma)=0.35 v(xdut.xlls.mb)={(vdd+0.7)/2}
+
+* Minimum-width stages at rest
+* The operating point can leave a stage's output at the balance point of its
+* own loop, from which it would resolve in the first nanosecond and send a
+* spurious edge to the core. The inputs start low, so the stages start low.
+.ic v(xdut.hcore)=0 v(xdut.hd2)=0 v(xdut.lcore)=0 v(xdut.ld2)=0

@@ -47,6 +47,7 @@ xls8 mw8 ls8 vdd 0 fvdd 0 ls_core
 xls15 mw15 ls15 vdd 0 fvdd 0 ls_core
 
 * Start the latches reset
+.ic v(mw0)=0 v(md0b)=0 v(mw8)=0 v(md8b)=0 v(mw15)=0 v(md15b)=0
 .ic v(xls0.xsr_q)=0 v(xls0.xsr_qb)={vdrv}
 .ic v(xls8.xsr_q)=0 v(xls8.xsr_qb)={vdrv}
 .ic v(xls15.xsr_q)=0 v(xls15.xsr_qb)={vdrv}

@@ -22,6 +22,7 @@ xbf ls ho fvdd 0 0 tbuf
 cho ho 0 1p
 
 * Start the latch reset, and the middle plates at half their pair's voltage
+.ic v(mw)=0 v(mdb)=0
 .ic v(xls.xsr_q)=0 v(xls.xsr_qb)={vdrv}
 .ic v(xls.ma)=0.35 v(xls.mb)={(vdd+0.7)/2}
 

@@ -22,7 +22,8 @@ xmdb mda 0 0 vdd vdd mdb sky130_fd_sc_hd__dlygate4sd3_1
 xnd mdb 0 0 vdd vdd nd sky130_fd_sc_hd__inv_1
 xls mw ls vdd 0 fvdd 0 ls_core
 
-* Start the latch reset
+* Start the stage low and the latch reset
+.ic v(mw)=0 v(mdb)=0
 .ic v(xls.xsr_q)=0 v(xls.xsr_qb)={vdrv}
 
 .tran 100p 45n
