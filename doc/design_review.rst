@@ -298,8 +298,9 @@ Review of the protections
      - The latch was dropped. The stage is a majority gate of the input, the
        inverted delayed output and its own output, which holds its state
        through its own feedback and so completes every transition it starts.
-     - ``minpulse`` at every corner (``short_pulse_stuck``), and a 25 ps
-       sweep from 1.3 to 0.8 ns at tt, ss_hot and ff_cold.
+     - ``minpulse`` at every corner (``short_pulse_stuck``, pulses in 25 ps
+       steps from 1.3 to 0.8 ns), and the planted fault
+       ``fault_minimum_width``.
    * - U2
      - The lockout levels have little margin against the project's limits
        once resistor corners and mismatch are added. The reviewer's rebuild
@@ -325,9 +326,56 @@ Review of the protections
        the datasheet asks for dead time between the inputs.
      - ``interlock`` (overlap of the two outputs above half supply).
 
+   * - M1
+     - The majority stage has a balance point of its own loop (0.59 to
+       1.11 V over the corners). An input pulse within about 10 fs of the
+       width that just flips it leaves the stage's output there for 0.45 ns
+       (ff, -40 C) to 0.9 ns (tt), and the stage's delay chain never sees it,
+       so the core's input can still see a pulse of about 0.17 ns. Shown at
+       the stage with a stand-in load, not at HO.
+     - medium
+     - None built. The window is a metastability window of about 10 fs in
+       input width, so it is stated as a limit in the datasheet. A receiver
+       whose threshold sits above the balance point at every corner, so a
+       stuck stage reads as low, is the fix to build.
+     - Not covered by a bench: a 25 ps ladder can not find a 10 fs window.
+   * - M2
+     - The operating point of the stage with its input low can sit at the
+       balance point (0.82 V at ff, -40 C), from which it resolves in the
+       first nanosecond and can send a spurious edge to the core.
+     - low
+     - Every deck starts the stage's output and its delay chain low with
+       ``.ic``.
+     - Every transistor bench, through the common rig.
+   * - M3
+     - The stage holds every level for at least its chain's delay (0.66 ns
+       at ff, -40 C to 1.9 ns at ss), so a short pulse keeps HO on longer
+       than the input asked, and an edge after a gap shorter than that comes
+       late. The interlock does not see this.
+     - low
+     - The datasheet states the minimum output pulse and gap and asks for a
+       dead time between the inputs longer than the stage's hold.
+     - ``minpulse`` (shortest pulse passed at every corner); the model's
+       ``min_width_ns``.
+   * - M4
+     - The evidence offered with the change called inputs under 1.0 ns at tt
+       swallowed by the delay line, while a 0.35 ns pulse from the line
+       would flip the stage.
+     - low
+     - The ladder's pass and stuck figures are taken at HO and LO, and the
+       CI figures come from the final stage (maj3_2) on the redrawn delay
+       line, which passes a narrower pulse than the first drawing did.
+     - ``minpulse`` at every corner.
+
 The same review found sound the interlock with both inputs rising together
 (each NOR2 output stays below 0.9 V at tt and crosses half supply for 58 ps
 at ss, 125 C), the delay budget with the added cells, and the lockout's
 supply current. It did not check the drawn blocks, the lockout's nodes under
 switch-node slews, or start-up with fast ramps, which the cmti, function and
-startup benches cover on the drawn core.
+startup benches cover on the drawn core. Findings U1 to U3 come from a review
+of the lockout, the interlock and a first minimum-width stage (a latch), and
+M1 to M4 from a second review of the majority stage that replaced it. The
+second review found sound the stage at power-up with VDD ramps of 1 ns to
+10 us, the delay it adds (0.31 ns rising and 0.49 ns falling at ss, -40 C),
+test mode, and both inputs rising together. It did not simulate HO and LO,
+mismatch of the stage, switch-node slews or VDD dips.
