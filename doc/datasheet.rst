@@ -586,11 +586,19 @@ Known limits
   were run (``make crossings``) before the lockout had its hysteresis, which
   lowers the falling level by about 0.15 V, so they are worse now.
 - Each path holds every level for at least the delay of two kit delay cells
-  (about 1 ns at tt and 2 ns at ss) after its delay line, so an input pulse
-  just long enough to pass the delay line reaches HO or LO stretched to that
-  width, and a shorter one is swallowed. Without that stage, a pulse of about
+  after its delay line (about 0.7 ns at ff, -40 C, 1 ns at tt and 1.9 ns at
+  ss), so an input pulse just long enough to pass the delay line reaches HO
+  or LO stretched to that width, a shorter one is swallowed, and an edge
+  that follows a shorter gap comes that much later. Leave a dead time
+  between the inputs longer than this hold, and expect the delay figures
+  only for edges at least 2 ns apart. Without that stage, a pulse of about
   the core's recovery time set the latch and lost its reset (see the design
   failures).
+- The minimum-width stage has a metastable point of its own loop. An input
+  pulse within about 10 fs of the width that just flips it can leave the
+  stage between the rails for up to about 1 ns and pass the core a pulse of
+  about 0.17 ns, which the core may not reset. No bench finds so narrow a
+  window, and no stage with a receiver above that point is built yet.
 - The rising and falling skews of one path pair can differ in sign, because
   the sense inverter of the delay line has its own threshold mismatch, so the
   code found for the rising edge does not trim the falling edge.
