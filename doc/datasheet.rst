@@ -244,11 +244,15 @@ Once released, the lockout asserts again only when the supply falls below a
 lower, falling threshold, so a drooping bootstrap supply turns HO off
 cleanly instead of leaving the high-side switch half on. After the lockout,
 HO stays low until the next rising edge of HIN above the rising threshold,
-because the latch is set by edges only. The thresholds sit below the lowest
-floating supply of 2.97 V, and the falling threshold above 2.1 V, so a dip of
-the supply to 2 V always resets the latch. The tapered buffer still swings HO
-from rail to rail into 1 pF at the falling threshold (bench uvlo, where HO
-stays at VB until the lockout).
+because the latch is set by edges only. The rising threshold sits below the
+lowest floating supply of 2.97 V, and the falling threshold above 2.1 V, so
+a dip of the supply to 2 V always resets the latch. Down to the falling
+threshold HO stays at VB with its 1 pF load (bench uvlo), and the tapered
+buffer still switches 1 pF from rail to rail: its delay is 1.5 to 1.9 ns
+with 2.1 V across it, against 0.9 to 1.2 ns at the corners' own supplies,
+and grows to 3.4 to 4.7 ns at 1.5 V, where the gate is no longer fully
+enhanced in time (``signoff sim signoff/tbuf.toml tbuf_delay --corner
+ss_cold,ss_hot,tt --at vdrv=2.1,1.8,1.5``, on the extracted buffer).
 
 .. list-table::
    :header-rows: 1
