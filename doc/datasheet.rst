@@ -13,14 +13,15 @@ holds its latch reset while that supply is low, and an input interlock holds
 both outputs low while both inputs are high.
 
 Every figure here comes from the sign-off run that ``make test`` makes (the
-bench is named beside each figure), in the CI run named in the README. The
+bench is named beside each figure), in the CI run of commit 66330fb (named
+in the README), unless the text names another run. The
 level-shifter core, the delay lines, the output buffers and the phase
 detector are simulated from their drawn layouts, extracted by
 ``layout/extract.tcl``, and the kit's logic cells from their schematics with
 junction areas. ``signoff sim signoff/vioshift.toml BENCH --corner CORNER``
 repeats one bench at one corner. The real-number model in ``model/`` agrees
-with the transistors' HIN to HO delay within @model_tt % at tt and within
-@model_worst % at the four other corners (bench model).
+with the transistors' HIN to HO delay within 0.11 % at tt and within
+0.24 % at the four other corners (bench model).
 
 Pins
 ----
@@ -178,11 +179,11 @@ measured at any corner.
    * - One coupling capacitor
      - 5.0 V
      - MiM capacitor, 0 to 5.0 V
-     - @cap_worst V (@cap_where)
+     - 3.03 V (ss_cold, dwell)
    * - Drain to source of a 1.8 V plate driver
      - 1.95 V
      - 1.8 V FETs, 0 to 1.95 V
-     - @plate_worst V (@plate_where)
+     - 1.73 V (ff_hot, cmti at 20 V/ns)
    * - Deep n-well to substrate
      - 16.95 V
      - breakdown of the kit's junction model
@@ -265,25 +266,25 @@ ss_cold,ss_hot,tt --at vdrv=2.1,1.8,1.5``, on the extracted buffer).
      - ff_hot
      - Bench
    * - Rising, HO back at the first HIN edge (V)
-     - @uvlo_rising_tt
-     - @uvlo_rising_ss_cold
-     - @uvlo_rising_ss_hot
-     - @uvlo_rising_ff_cold
-     - @uvlo_rising_ff_hot
+     - 2.66
+     - 2.83
+     - 2.63
+     - 2.62
+     - 2.41
      - uvlo
    * - Falling, HO off with HIN high (V)
-     - @uvlo_falling_tt
-     - @uvlo_falling_ss_cold
-     - @uvlo_falling_ss_hot
-     - @uvlo_falling_ff_cold
-     - @uvlo_falling_ff_hot
+     - 2.49
+     - 2.68
+     - 2.45
+     - 2.48
+     - 2.22
      - uvlo
    * - Hysteresis of the reset itself, smaller core (V)
-     - @hyst_tt
-     - @hyst_ss_cold
-     - @hyst_ss_hot
-     - @hyst_ff_cold
-     - @hyst_ff_hot
+     - 0.15
+     - 0.14
+     - 0.20
+     - 0.12
+     - 0.16
      - reset
 
 The uvlo bench ramps VB - VS from the corner's supply down to 1.6 V in 8 us
@@ -303,8 +304,8 @@ in the logic ahead of the delay lines and adds one NOR gate to each path,
 the same gate on both sides, so the trimmed skew is kept. In test mode it is
 off, because TPULSE drives both paths at once. The interlock bench drives
 overlapping inputs in both orders, both together, and a HIN pulse inside a
-LIN pulse: it found @interlock_errors wrong output states and
-@interlock_overlap ns with HO and LO both high at every corner.
+LIN pulse: it found 0 wrong output states and
+0 ns with HO and LO both high at every corner.
 
 The interlock is no dead-time generator. When one input falls while the
 other is high, one output turns off as the other turns on, within the
@@ -336,19 +337,19 @@ paths.
      - Limit
      - Bench
    * - HIN to HO delay, rising (ns)
-     - 3.10
-     - 3.51
-     - 4.21
-     - 2.38
-     - 3.00
+     - 3.74
+     - 4.48
+     - 5.13
+     - 2.86
+     - 3.54
      - 6
      - delay
    * - HIN to HO delay, falling (ns)
-     - 3.01
-     - 3.53
-     - 4.20
-     - 2.30
-     - 2.88
+     - 3.72
+     - 4.61
+     - 5.21
+     - 2.83
+     - 3.45
      - 6
      - delay
    * - HO errors at 10 and 20 V/ns
@@ -360,43 +361,43 @@ paths.
      - 0
      - cmti
    * - Rising skew after the search (ns)
-     - 0.077
-     - 0.087
-     - 0.084
-     - 0.069
-     - 0.067
+     - 0.092
+     - 0.133
+     - 0.128
+     - 0.065
+     - 0.061
      - 0.4
      - skew
    * - Falling skew after the search (ns)
-     - 0.101
-     - 0.143
-     - 0.130
-     - 0.081
-     - 0.087
+     - 0.167
+     - 0.229
+     - 0.207
+     - 0.077
+     - 0.077
      - 0.8
      - skew
    * - Rising skew at code 1000 (ns)
-     - 0.053
-     - 0.092
-     - 0.069
-     - 0.036
-     - 0.035
+     - 0.077
+     - 0.136
+     - 0.093
+     - 0.055
+     - 0.063
      -
      - skew
    * - Falling skew at code 1000 (ns)
      - 0.062
-     - 0.092
-     - 0.096
-     - 0.038
-     - 0.048
+     - 0.120
+     - 0.114
+     - 0.044
+     - 0.051
      -
      - skew
    * - Skew drift from -40 C to 125 C, search at 27 C (ns)
-     - 0.007
-     - 0.020
+     - 0.021
+     - 0.046
      - not run
      - not run
-     - 0.009
+     - 0.010
      -
      - drift
    * - Search distance from the best code (LSB)
@@ -416,34 +417,34 @@ paths.
      - 0
      - pulse
    * - Shortest input pulse passed, with every longer one (ns)
-     - @mp_tt
-     - @mp_ss_cold
-     - @mp_ss_hot
-     - @mp_ff_cold
-     - @mp_ff_hot
+     - 0.95
+     - 1.00
+     - 1.05
+     - 0.83
+     - 0.88
      - 10
      - minpulse
    * - Outputs left high after a short pulse (printed)
-     - @st_tt
-     - @st_ss_cold
-     - @st_ss_hot
-     - @st_ff_cold
-     - @st_ff_hot
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      -
      - minpulse
    * - Model delay error (%)
-     - @me_tt
-     - @me_ss_cold
-     - @me_ss_hot
-     - @me_ff_cold
-     - @me_ff_hot
+     - 0.11
+     - 0.24
+     - 0.06
+     - 0.14
+     - 0.17
      - 10 at tt
      - model
    * - Smallest mirror pulse swing (% of the driver supply)
-     - 85.9
-     - 92.7
-     - 90.1
-     - 81.7
+     - 85.8
+     - 92.8
+     - 89.8
+     - 81.6
      - 78.7
      - 70 (least)
      - pulse
@@ -464,14 +465,17 @@ paths.
      - 0
      - startup
 
-At tt the supplies draw 99.2 uA in all at 2 MHz with VS held and test mode
-off (VDD 7.0 uA, VCC 46.4 uA, VB 45.8 uA, limit 200 uA, bench supply), and
+At tt the supplies draw 101.0 uA in all at 2 MHz with VS held and test mode
+off (VDD 7.7 uA, VCC 47.2 uA, VB 46.2 uA, limit 200 uA, bench supply), and
 the operation bench (power-up, switching with VS following, the search and
 switching with the fused code) has no error. The 570 kOhm load resistor of
-each core's reset draws about 6 uA of that from its driver supply, an estimate
-from its value that no bench measures apart.
+each core's lockout draws about 6 uA of that from its driver supply, an
+estimate from its value that no bench measures apart. With VDD at 1.62 V
+and the driver supplies at 2.97 V, the ff corners give delays of 3.50 and
+4.19 ns rising and 3.57 and 4.17 ns falling (ff_cold, ff_hot) and mirror
+pulses of at least 73.9 % (bench delay and pulse).
 
-The trim step is 79 ps at tt, from -650 ps of skew at code 0 to +535 ps at
+The trim step is 89 ps at tt, from -752 ps of skew at code 0 to +588 ps at
 code 15 in the search bench.
 
 .. image:: plots/skew_vs_code.png
@@ -482,9 +486,10 @@ code 15 in the search bench.
 
 The plots are drawn by ``make plots`` (``doc/plots/plots.tcl``), which runs
 the search and function benches at tt and the delay bench at every corner.
-The plots shown were drawn before the core was drawn, from its first
-schematic, and have not been redrawn since, so their delays are 0.7 to
-1.0 ns shorter than the table's.
+The plots shown were drawn from the first schematic, before the blocks were
+drawn and before the interlock and the minimum-width stage were added, and
+have not been redrawn since (gnuplot is not on the CI machine), so their
+delays are shorter than the table's and their trim step smaller.
 
 Device stress
 -------------
@@ -542,30 +547,30 @@ configuration in ``signoff/`` with DRC, LVS and one row on the block alone.
      - Matching drawn
      - Own row
    * - ls_core
-     - 110.8 by 137.4
-     - @area_ls_core
+     - 111.9 by 137.4
+     - 15,373
      - capacitors, mirror halves and decoders mirrored about one axis,
        equal plate routes
      - core_cmti
    * - dline
      - 45.4 by 32.2
-     - @area_dline
+     - 1,460
      - fifteen unit capacitors in one row with dummies, bits in
        common-centroid order
      - dline_step
    * - tbuf
      - 33.2 by 16.5
-     - @area_tbuf
+     - 550
      - stages in signal order in its own deep n-well
      - tbuf_delay
    * - phdet
      - 71.7 by 21.7
-     - @area_phdet
+     - 1,557
      - high-side and low-side halves mirrored about one axis
      - phdet_offset
 
 The top level takes the area and edge of the core's floating deep n-well
-(@dnw_area um2, @dnw_perimeter um) from the layout build for the junction to
+(8,283 um2, 371 um) from the layout build for the junction to
 the substrate, and the p-well inside it as nine tenths of that area. The
 bottom plates' capacitance to the substrate comes with the extracted core,
 and the buffer's deep n-well capacitance with the extracted buffer. The top

@@ -327,3 +327,17 @@ Lockout hysteresis against the 2 V dip
    about 30 mV, and the second sensor to 3.6 um, which narrows the
    hysteresis to 0.12 to 0.20 V. The falling level at ff_hot is now 2.22 V,
    where the dip trips it, and the release level at ss_cold 2.81 V.
+
+Skew benches against the interlock
+   The skew, search and drift benches switched HIN and LIN together outside
+   test mode, so once the interlock was in, both outputs stayed low and the
+   skew rows found no edges. The benches now pulse LIN 8 to 12 ns after HIN
+   and take the skew as the difference of the two paths' delays from their
+   input pins.
+
+Planted delay-line fault on a drawn line
+   The planted long resistor patched only the delay line's schematic. Once
+   the line was drawn, signoff found the extraction no longer matching the
+   patched schematic and the fault's row gave no value, so the fault check
+   failed. The patch now draws the long resistor in the layout as well, and
+   the fault rebuilds the layout.
