@@ -310,8 +310,10 @@ Review of the protections
      - medium
      - The five corners already run high resistors at ss and low resistors
        at ff. The levels were centred in the window (release at most
-       2.79 V, trip at least 2.15 V, hysteresis at least 0.14 V on the
-       drawn core). Mismatch is printed, and the crossed corners stay open
+       2.81 V, trip at least 2.22 V, hysteresis at least 0.12 V on the
+       drawn core in the CI run). Under mismatch at the five corners (10
+       samples each, a run outside CI) the release reached 2.89 V and the
+       trip fell to 2.13 V. Mismatch is printed, and the crossed corners stay open
        with the reset levels, because the window from 2.1 V to 2.85 V is
        narrower than the threshold's spread.
      - ``reset`` and ``uvlo`` at every corner; ``reset_release_mismatch``,
