@@ -287,6 +287,12 @@ ss_cold,ss_hot,tt --at vdrv=2.1,1.8,1.5``, on the extracted buffer).
      - 0.16
      - reset
 
+Under mismatch at tt (10 samples, reset bench) the release level spans 2.59
+to 2.72 V, the trip level 2.39 to 2.52 V and the hysteresis 0.13 to 0.15 V.
+A run of 10 samples at each of the five corners, made during design and not
+in CI, reached a release level of 2.89 V and a trip level of 2.13 V, so the
+lockout can release only 80 mV below the lowest floating supply.
+
 The uvlo bench ramps VB - VS from the corner's supply down to 1.6 V in 8 us
 and back up in 8 us. HIN is held high through the fall and the start of the
 rise, then pulses every 200 ns, so the rising level is read to within one
