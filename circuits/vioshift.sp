@@ -23,9 +23,10 @@ xcsel1 trim1 tcode1 test vss vss vdd vdd code1 sky130_fd_sc_hd__mux2_1
 xcsel0 trim0 tcode0 test vss vss vdd vdd code0 sky130_fd_sc_hd__mux2_1
 
 * High-side path
-* After its delay line, each path holds every level for the delay of its own
-* copy, so a short pulse reaches the core whole or not at all. A pulse of about
-* the core's recovery time would otherwise set the latch and lose its reset.
+* After its delay line, each path holds every level for the delay of two
+* delay cells, and a short pulse reaches the core whole or not at all. A pulse
+* of about the core's recovery time would otherwise set the latch and lose its
+* reset.
 xhdl hsel hdl vss vss vss vdd vdd vss dline  $ fixed at code 1000 so the low side trims both ways
 xhmw hdl hnd hcore vss vss vdd vdd hcore sky130_fd_sc_hd__maj3_2  $ output fed back, so it completes every edge it starts
 xhd1 hcore vss vss vdd vdd hd1 sky130_fd_sc_hd__dlygate4sd3_1  $ two give about 1 ns at tt, over the core's recovery
