@@ -91,6 +91,8 @@ Each drawn block's own configuration runs one row on the block alone at the five
 | `signoff/phdet.toml` | phdet_offset | at most 40 ps | 6.0 ps | 9.7 ps (ss_hot) |
 | `signoff/ls_core.toml` | core_cmti | 0 errors | 0 | 0 |
 
+After that run, the planted faults ran again on commit 31221af with `signoff run signoff/vioshift.toml --only faults` in a clean clone: every patched copy failed its row (delay_rise at the five corners for the long delay-line resistor, cmti, interlock_errors, uvlo_hysteresis, short_pulse_stuck at four corners, and logic_bench). That check was stopped before its own clean rerun of the rows had finished, so it did not print a verdict, and no full CI run was made after 66330fb.
+
 `make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. The reset and startup benches ran again at those crossings on the lockout as it is now: on every crossing the lockout's release level stays at or under 3.02 V (fs, -40 C, high supplies; 2.95 V at ss, -40 C, low resistors) and its trip level at or over 2.00 V (sf, 125 C, low supplies), and the 200 ns dip to 2 V left HO or LO set at the three crossings where the trip level is 2.17 V or lower (sf at 125 C with either supply end, and ff at 125 C with high resistors), the same three as before the hysteresis. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
 
 ## Run time
