@@ -341,3 +341,25 @@ Planted delay-line fault on a drawn line
    patched schematic and the fault's row gave no value, so the fault check
    failed. The patch now draws the long resistor in the layout as well, and
    the fault rebuilds the layout.
+
+Phase detector bench after the buffer gained a port
+   The buffer's drawn cell needs a substrate port, and the phase detector's
+   own bench still instanced the buffer with four ports, so its configuration
+   stopped in CI with too few parameters. The bench now ties the new port to
+   ground, and the Makefile runs every configuration before it fails.
+
+Delay line wiring on node n
+   The first drawing of the delay line put about 20 fF of wiring on node n,
+   the resistor's far end, because the switch straps ran beside the trim
+   nets across the channel. The line's delay at tt rose from 0.26 ns to
+   0.49 ns at code 0. The redrawn line puts each PMOS switch beside its NMOS
+   in one row with n on its own short track, and n carries 9.6 fF.
+
+CI time
+   The attempts so far: the tester clock stops while the sequencer idles,
+   the sequencer benches are shorter, the supply and startup benches take
+   longer steps, and the core's extraction folds its fingers (all before the
+   lockout and interlock). The KLU solver (``.options klu``) made the pulse
+   bench at tt about 5 % faster and moved its swing figure in the fourth
+   digit, and was not adopted. The locked mismatch samples of the skew and
+   drift rows set a floor of about 140 CPU minutes.
