@@ -22,28 +22,8 @@ cboot vb vs 100n
 * HIN rises at 0.2 us and stays high through the fall and the first part of
 * the rise, then pulses every 200 ns from 11.1 us, so HO must come back at the
 * first rising edge above the release level.
-vhin hin_src 0 pwl(0 0 0.2u 0 0.2001u {vdd} 11u {vdd} 11.0001u 0 11.1u 0
-+ 11.1001u {vdd} 11.2u {vdd} 11.2001u 0 11.3u 0 11.3001u {vdd} 11.4u {vdd}
-+ 11.4001u 0 11.5u 0 11.5001u {vdd} 11.6u {vdd} 11.6001u 0 11.7u 0 11.7001u {vdd}
-+ 11.8u {vdd} 11.8001u 0 11.9u 0 11.9001u {vdd} 12.0u {vdd} 12.0001u 0 12.1u 0
-+ 12.1001u {vdd} 12.2u {vdd} 12.2001u 0 12.3u 0 12.3001u {vdd} 12.4u {vdd}
-+ 12.4001u 0 12.5u 0 12.5001u {vdd} 12.6u {vdd} 12.6001u 0 12.7u 0 12.7001u {vdd}
-+ 12.8u {vdd} 12.8001u 0 12.9u 0 12.9001u {vdd} 13.0u {vdd} 13.0001u 0 13.1u 0
-+ 13.1001u {vdd} 13.2u {vdd} 13.2001u 0 13.3u 0 13.3001u {vdd} 13.4u {vdd}
-+ 13.4001u 0 13.5u 0 13.5001u {vdd} 13.6u {vdd} 13.6001u 0 13.7u 0 13.7001u {vdd}
-+ 13.8u {vdd} 13.8001u 0 13.9u 0 13.9001u {vdd} 14.0u {vdd} 14.0001u 0 14.1u 0
-+ 14.1001u {vdd} 14.2u {vdd} 14.2001u 0 14.3u 0 14.3001u {vdd} 14.4u {vdd}
-+ 14.4001u 0 14.5u 0 14.5001u {vdd} 14.6u {vdd} 14.6001u 0 14.7u 0 14.7001u {vdd}
-+ 14.8u {vdd} 14.8001u 0 14.9u 0 14.9001u {vdd} 15.0u {vdd} 15.0001u 0 15.1u 0
-+ 15.1001u {vdd} 15.2u {vdd} 15.2001u 0 15.3u 0 15.3001u {vdd} 15.4u {vdd}
-+ 15.4001u 0 15.5u 0 15.5001u {vdd} 15.6u {vdd} 15.6001u 0 15.7u 0 15.7001u {vdd}
-+ 15.8u {vdd} 15.8001u 0 15.9u 0 15.9001u {vdd} 16.0u {vdd} 16.0001u 0 16.1u 0
-+ 16.1001u {vdd} 16.2u {vdd} 16.2001u 0 16.3u 0 16.3001u {vdd} 16.4u {vdd}
-+ 16.4001u 0 16.5u 0 16.5001u {vdd} 16.6u {vdd} 16.6001u 0 16.7u 0 16.7001u {vdd}
-+ 16.8u {vdd} 16.8001u 0 16.9u 0 16.9001u {vdd} 17.0u {vdd} 17.0001u 0 17.1u 0
-+ 17.1001u {vdd} 17.2u {vdd} 17.2001u 0 17.3u 0 17.3001u {vdd} 17.4u {vdd}
-+ 17.4001u 0 17.5u 0 17.5001u {vdd} 17.6u {vdd} 17.6001u 0 17.7u 0 17.7001u {vdd}
-+ 17.8u {vdd} 17.8001u 0 17.9u 0 17.9001u {vdd} 18.0u {vdd} 18.0001u 0)
+vhin hin_src hin_train pwl(0 0 0.2u 0 0.2001u {vdd} 11u {vdd} 11.0001u 0)
+vtrain hin_train 0 pulse(0 {vdd} 11.1u 0.1n 0.1n 99.9n 200n 35)  $ in series, adds the pulse train
 vlin lin_src 0 0
 vtest test_src 0 0
 vvs vs_src 0 0
