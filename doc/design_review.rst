@@ -381,3 +381,161 @@ second review found sound the stage at power-up with VDD ramps of 1 ns to
 10 us, the delay it adds (0.31 ns rising and 0.49 ns falling at ss, -40 C),
 test mode, and both inputs rising together. It did not simulate HO and LO,
 mismatch of the stage, switch-node slews or VDD dips.
+
+Review of the drawn design
+--------------------------
+
+A later review read the drawn design, its benches and its sign-off set-up,
+and runs on clean clones checked each finding. D4, D6 and D7 are closed
+here. D1 and D2 have a fix that was reviewed and drawn but is not adopted
+yet, because the drawn core misses the delay limit. D3, D5, D8 and D9 (the
+lockout's reference, the phase detector's clamp below ground, the middle
+plates' DC split and the startup bench's dips) stay open. Every open finding
+has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With VS following HO at 10 V/ns, HIN pulses of 2.0 to 2.25 ns (tt),
+       2.5 to 3.25 ns (ss_hot) and 1.75 to 2.0 ns (ff_cold) left HO high
+       after HIN had fallen, and HIN gaps of 1.25 to 4 ns lost the turn-on,
+       because an edge that meets a ramp drives both decoders with one
+       mirror polarity.
+     - high
+     - Open. A core that resends every level once the switch node has
+       settled (*Output state after switch-node events*) met the row at tt
+       on its schematic, but drawn it takes the delay at ss_hot to 6.30 ns.
+     - ``follow_errors``, printed at tt (10 V/ns) until a core meets it.
+   * - D2
+     - A 0-5 V ramp that rings to 6.5 V and back (30 %, 0.4 ns half period)
+       set HO from low at tt, ss_cold and ff_hot, because the ring's reverse
+       pulses paired with the ramp's tails.
+     - high
+     - Open. The resending core blanks its decoders while both mirrors
+       carry pulses of one polarity, and until the tails are below the
+       decoder trips, which met a 30 % ring at every corner on its schematic.
+     - ``ring_errors`` (10 and 20 V/ns) and ``ring_errors_50``, printed at
+       every corner until a core meets them.
+   * - D4
+     - Magic wrote each extracted netlist in another line order on every
+       build, and the solver's path followed it, so ``operation`` (tt) and
+       ``startup`` (ss_cold) stopped with a time step too small on one build
+       of a commit and finished on another.
+     - high
+     - ``layout/extract.tcl`` writes every extraction in a fixed order
+       (terminals of each device in a fixed order, devices sorted and
+       numbered afresh); three builds gave identical netlists. The stimulus
+       of every bench reaches its buffer through 1 kOhm, so no ideal source
+       drives a bare gate.
+     - ``make perturb`` (not part of CI); its runs are recorded in the
+       design failures.
+   * - D6
+     - The kit's standard-cell SPICE gives no junction areas, so the logic
+       cells in both paths were simulated without diffusion capacitance.
+     - medium
+     - Every kit cell inside the IP has a ``[[cell]]`` entry with
+       ``parasitics = "c"``, in ``signoff/vioshift.toml``,
+       ``benches/crossings.toml`` and, for the delay line's driver,
+       ``signoff/dline.toml``. The delay at ss_hot rose from 5.13 and
+       5.21 ns to 5.30 and 5.44 ns (``signoff sim ... delay --corner
+       ss_hot``, before the core change).
+     - ``delay``, ``corepulse``, ``minpulse`` and ``skew`` at every corner.
+   * - D7
+     - ``short_pulse_stuck`` relied on a 25 ps ladder landing in a stuck
+       band narrower than 50 ps, so the planted bypass of the minimum-width
+       stage failed it at four corners of five, and the fault reran the long
+       ladder at five corners.
+     - medium
+     - A short deck gates the shortest pulse that reaches either core's
+       input, which does not depend on the ladder's grid: at least 1.2 ns at
+       tt and ss (the core alone sticks up to 0.58 ns) and 0.7 ns at ff
+       (0.38 ns). The bypass gives 0.26 to 0.89 ns.
+     - ``core_pulse`` and ``core_pulse_ff``; faults
+       ``fault_minimum_width`` and ``fault_minimum_width_ff``;
+       ``tests/tools/ladder.test``.
+
+Review of the output-state change
+---------------------------------
+
+One reviewer read only the specification, the plan and a first version of
+*Output state after switch-node events*, which used start-coincidence
+one-shots on all four mirror outputs and no blank. Its findings changed the
+design before it was drawn. The rows named in the last column gate once the
+resending core is adopted, and are printed until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The resend's two single plate moves are a reset (or set) split in
+       two. With one-shots of up to 0.7 ns at ss_cold and the moves 0.6 ns
+       apart, the two pulses overlap and the latch flips while the input is
+       steady.
+     - high
+     - Only plate A's pulses are taken fresh (0.4 to 0.6 ns), plate A moves
+       first, and plate B moves 0.6 to 1.4 ns later (at every corner). The
+       resend follows plate B's move by 0.85 to 2.2 ns, after its tail.
+     - ``follow_errors`` (no output change without an input edge), and the
+       schematic runs recorded in the design failures.
+   * - V2
+     - A ramp followed by a ring fires NA with NB and then PA with PB
+       within one one-shot width (0.42 ns at 20 V/ns), so set and reset
+       conduct together and mismatch picks the state.
+     - high
+     - A blank of both decoders on any same-type pair, held until the last
+       tails are under the trips, in place of the one-shots on plate B.
+     - ``ring_errors`` and ``ring_errors_20``.
+   * - V3
+     - A timer of gate delays on the logic supply spreads 3 to 1 over the
+       corners, so the wait falls inside the ring at ff_cold and past the
+       15 ns recovery at ss_cold.
+     - high
+     - The wait comes from a poly resistor and a gate capacitor sensed near
+       half the supply. Schematic runs: T3 of 3.8 ns (ff_cold) to 8.4 ns
+       (ss_hot).
+     - ``follow_errors`` at every corner.
+   * - V4
+     - The delay budget counted only the one-shot (0.15 ns), while a
+       select gate in the edge path adds about 0.4 ns at ss_hot, which takes
+       the delay over 6 ns.
+     - medium
+     - The selection is merged into the edge driver's first stage (a pass
+       gate and a switchable inverter), which adds 0.2 ns at ss_hot on the
+       schematic.
+     - ``delay_rise`` and ``delay_fall`` on the extracted core.
+   * - V5
+     - The follow bench's half bridge had no ring, and named one load
+       direction.
+     - medium
+     - The follow bench turns the load current round between its HIN and
+       LIN ladders. The ring stays in the ring bench, because a ring in the
+       follower would depend on the slew. The ring rows have no mismatch
+       samples, which stays open.
+     - ``follow_errors``, ``ring_errors``.
+   * - V6
+     - The follow and ring rows add about 55 CPU minutes at two slews and
+       five corners.
+     - low
+     - The follow bench runs a thinned ladder (0.25 ns steps from 1 to
+       4.5 ns, then 5, 6, 8 and 10 ns for HIN; six widths for LIN). CI time
+       stays open as ``ci_time``.
+     - The README's run-time table.
+
+The same review found sound the common-mode and edge currents, the recovery
+sum, that the resend always uses the two outputs that the single moves did
+not fire, that a lost edge's own resend comes after the ring that caused the
+loss, the supply current, and power-up and the lockout, which the change
+leaves as they were.

@@ -363,3 +363,89 @@ CI time
    bench at tt about 5 % faster and moved its swing figure in the fourth
    digit, and was not adopted. The locked mismatch samples of the skew and
    drift rows set a floor of about 140 CPU minutes.
+
+Output state
+------------
+
+Unless an entry names the drawn core, the runs below were made on the
+schematic of the resending core (``circuits/next``), alone, with tbuf and
+1 pF, VS following HO at 10 V/ns, and 90 input edges (pulses and gaps of 0.5
+to 10 ns), in a short deck written for the purpose and not kept.
+
+Timer never restarted
+   A 0.15 ns edge pulse on a 70 fF timer capacitor discharged it only to
+   0.8 V at tt, under the sense inverter's trip, so no resend followed. The
+   edge pulse is now about 0.3 ns, the discharge devices are 3 um wide and
+   the capacitor is 35 fF.
+
+Timer from a transistor current
+   A PMOS current source charged the timer, and its current at 1.62 V and
+   ss made T1 about 10 ns, so the recovery at ss_hot reached 17 ns from the
+   input. A kit poly resistor now charges the capacitor and a balanced
+   inverter senses it near half the supply.
+
+Steps that never cleared
+   The delay stages for the second step and the resend charged their
+   capacitors through a weak PMOS, so at ss_cold they took over 3 ns to
+   follow a restart, and the next wait found them still set. Each stage now
+   restores through a strong PMOS and delays through a weak NMOS.
+
+Single moves read as a reset
+   At ff_hot the two single plate moves came 0.35 ns apart, inside plate A's
+   fresh time, so PA and NB decoded a reset with the input high, and HO
+   dipped until the resend. The second move now follows the first by 0.6 ns
+   (ff_cold) to 1.4 ns (ss_hot).
+
+Resend blanked by a single move's tail
+   At ss_cold the resend's PA met the tail of plate B's single move (PB),
+   which is a common-mode pair, so the blank stopped the resend and HO stayed
+   set after a lost falling edge. The resend now follows plate B's move by
+   0.85 ns (ff_cold) to 2.2 ns (ss_hot), after its tail, and T1 was
+   shortened to keep the recovery inside 15 ns.
+
+Resend too short to decode
+   At ss_cold plate B's side of the resend crossed 0.15 ns after plate A's,
+   and NB's inverter added more, so the reset stack conducted for 0.1 ns of
+   plate A's 0.4 ns fresh time and did not flip the latch. The fresh time is
+   now 0.5 to 0.6 ns.
+
+Charge sharing in a blocked stack
+   With the enable at the foot of the set stack, a ring's NA with a PB tail
+   turned on the three upper devices and pulled setb from 3.63 V to 2.0 V by
+   charge sharing at ff_hot. The enable now sits at the top of each stack.
+
+Selection in the edge path
+   A separate selector (two inverters and a pass-gate multiplexer) ahead of
+   the edge driver added 0.35 ns at ss_hot. The selection now sits in the
+   edge driver's first stage, and the whole change adds 0.2 ns at ss_hot on
+   the schematic (4.55 and 4.81 ns against 4.35 and 4.60 ns, delay bench
+   with the rest of the path extracted).
+
+Drawn resending core over the delay limit
+   The first drawing of the resending core put 7 to 21 fF of wiring on the
+   resend's timing nodes, which stretched T1 at tt from 4.2 to 7.4 ns and put
+   the resend on the 15 ns ramp of core_cmti (3 errors at tt). The timer and
+   step capacitors were resized against the extraction and the timer's edge
+   detector balanced for both edges, and core_cmti met at every corner. The
+   blank detector and the fresh inverter also doubled the wiring on PA and PB
+   (37.7 and 31.5 fF), which took the delay at ss_hot to 6.11 and 6.30 ns. The
+   core stays in ``circuits/next`` and ``layout/next`` until its pulse routes
+   are shortened, and the product keeps the first core.
+
+Extraction and kit cells
+------------------------
+
+Extraction order
+   ``ext2spice`` wrote the devices and capacitors of each cell in a different
+   order on every build, and with one build ``operation`` (tt) and
+   ``startup`` (ss_cold) stopped with a time step too small. The extraction
+   script now writes each device's interchangeable terminals in a fixed
+   order, sorts the devices and numbers them afresh. Three builds of every
+   cell gave identical netlists, while the raw ``ext2spice`` output differed
+   each time.
+
+Kit cells without junctions
+   The kit's standard-cell SPICE gives its transistors no junction areas. With
+   each kit cell simulated from its extracted layout, the delay at ss_hot
+   went from 5.13 and 5.21 ns to 5.30 and 5.44 ns (rising and falling, delay
+   bench, before the core change).

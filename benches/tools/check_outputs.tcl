@@ -1,22 +1,24 @@
 # Output error count of HO and LO
-#
-# Usage: tclsh check_outputs.tcl ?-file PATH? ?-latency SECONDS?
-#            ?-power {DOWN UP ...}? -hin_edges N -lin_edges N
-# The waveform needs the columns hin lin test tpulse vdd ho hsup lo lsup, all
-# in volts, with ho and hsup taken against VS. Edge counts are those of the
-# effective inputs (TPULSE in test mode) and guard against a dead stimulus.
-# -power lists the times at which the driver supplies start to fall and have
-# risen again; from each, the outputs must stay low until a rising input.
 
 source [file join [file dirname [info script]] wave.tcl]
 
 proc usage {message} {
     puts stderr "check_outputs: $message"
+    puts stderr {usage: tclsh check_outputs.tcl ?-file PATH? ?-latency SECONDS?
+           ?-power {DOWN UP ...}? ?-merge 0|1? -hin_edges N -lin_edges N
+  The waveform needs the columns hin lin test tpulse vdd ho hsup lo lsup, all
+  in volts, with ho and hsup taken against VS. The edge counts are those of
+  the effective inputs (TPULSE in test mode) and guard against a dead
+  stimulus. -power lists the times at which the driver supplies start to fall
+  and have risen again. From each, the outputs must stay low until a rising
+  input. -merge 1 reads an output once, a latency after the last of a burst
+  of input edges closer together than the latency, and accepts a pulse or gap
+  that the output passes whole or drops whole.}
     exit 2
 }
 
 # Read options
-set options [dict create -file "" -latency 6e-9 -power {0 0} -hin_edges "" -lin_edges ""]
+set options [dict create -file "" -latency 6e-9 -power {0 0} -merge 0 -hin_edges "" -lin_edges ""]
 if {[llength $argv] % 2} {
     usage "options come in pairs"
 }
@@ -39,6 +41,10 @@ foreach key {-latency -hin_edges -lin_edges} {
     }
 }
 set latency [dict get $options -latency]
+set merge [dict get $options -merge]
+if {$merge ni {0 1}} {
+    usage "-merge needs 0 or 1"
+}
 set power [dict get $options -power]
 if {[llength $power] % 2 || [llength $power] == 0} {
     usage "-power needs pairs of down and up times"
@@ -75,12 +81,19 @@ if {[catch {
     }
 
     # Count errors
-    set high [wave::channel_errors $times $ho $expected(hin) $latency]
-    set low [wave::channel_errors $times $lo $expected(lin) $latency]
+    set high [wave::channel_errors $times $ho $expected(hin) $latency $merge]
+    set low [wave::channel_errors $times $lo $expected(lin) $latency $merge]
     set overlap [wave::overlaps $times $ho $lo $test $latency]
 } message]} {
     puts stderr "check_outputs: $message"
     exit 1
+}
+
+# List where each output went wrong
+foreach {name result} [list ho $high lo $low] {
+    foreach time [dict get $result wrong_at] {
+        puts "check_outputs: $name wrong from [format %.3f [expr {$time * 1e9}]] ns"
+    }
 }
 
 set ho_errors [expr {[dict get $high wrong] + [dict get $high glitches]}]

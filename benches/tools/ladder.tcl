@@ -1,14 +1,13 @@
 # Pulse ladder deck writer
-#
-# Writes the minimum-pulse deck: HIN pulses of falling width, each followed
-# by the same pulse on LIN 6 ns later, and the measures that read them. The
-# widths step by 25 ps where the delay line starts to pass a pulse, because a
-# stuck output shows only in a band of input widths narrower than 50 ps.
-# tclsh benches/tools/ladder.tcl OUTPUT [WIDTH ...]   (widths in ns, falling)
 
 set step 12.0
 set offset 6.0
 set first 10.0
+
+# Default widths
+# The ladder steps by 25 ps where the delay line starts to pass a pulse,
+# because the stuck outputs that short_pulse_stuck counts appear only in a
+# band of input widths narrower than 50 ps.
 set widths {4 2 1.4}
 for {set index 0} {$index <= 20} {incr index} {
     lappend widths [format %.3f [expr {1.3 - 0.025 * $index}]]
@@ -38,17 +37,25 @@ proc source {channel name node points} {
     }
 }
 
+# Read the arguments
 if {[llength $argv] < 1} {
-    puts stderr "ladder: give the output deck"
+    puts stderr "usage: tclsh benches/tools/ladder.tcl OUTPUT \[WIDTH ...\]"
+    puts stderr "Writes the minimum-pulse deck to OUTPUT: HIN pulses of the given widths in ns,"
+    puts stderr "falling, every [format %g $step] ns, each followed by the same pulse on LIN [format %g $offset] ns later,"
+    puts stderr "and the measures that read them. Without widths it writes the ladder of benches/minpulse.sp."
     exit 2
 }
 set output [lindex $argv 0]
+if {[string is double -strict $output]} {
+    puts stderr "ladder: give the output deck before the widths: $argv"
+    exit 2
+}
 if {[llength $argv] > 1} {
     set widths [lrange $argv 1 end]
 }
 set previous inf
 foreach width $widths {
-    if {![string is double -strict $width] || $width <= 0 || $width >= $previous || $width >= $offset} {
+    if {![regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $width] || !($width > 0 && $width < $previous && $width < $offset)} {
         puts stderr "ladder: widths must be positive, falling and under [format %g $offset] ns: $widths"
         exit 2
     }
@@ -102,6 +109,9 @@ set terms {}
 for {set index 2} {$index <= $count} {incr index} {
     puts $channel ".meas tran all$index param='all[expr {$index - 1}]*pass$index'"
     lappend terms "all$index*[format %g [expr {[lindex $widths $index-2] - [lindex $widths $index-1]}]]"
+}
+if {$terms eq ""} {
+    set terms 0
 }
 puts $channel ".meas tran min_pulse_ns param='all1 ? [lindex $widths 0]-([join $terms +]) : 99'"
 puts $channel ".meas tran stuck_outputs param='[join $stuck +]'"

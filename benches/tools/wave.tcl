@@ -115,19 +115,34 @@ proc wave::expected_edges {input_edges power} {
 
 # Count errors of one output against its expected edges
 # Returns a dict: wrong (wrong intervals outside the latency windows),
-# glitches (extra crossings inside windows) and missed (windows that end with
-# the output still at the old level).
-proc wave::channel_errors {times output expected latency} {
+# glitches (extra crossings inside windows), missed (windows that end with
+# the output at the wrong level) and wrong_at (start times of the wrong
+# intervals).
+# With merge set, an edge that comes before the window of the previous one
+# has closed joins that window, which then closes a latency after the last
+# edge of the burst. The output may follow every edge of a burst or none of
+# them, so a pulse shorter than the latency may be passed or dropped.
+proc wave::channel_errors {times output expected latency {merge 0}} {
     set wrong 0
     set glitches 0
     set missed 0
+    set wrong_at {}
 
     # Windows after each expected change
     # A change forced by a supply dip may come at any time until the supply is
     # back, and the output may cross more than once while the supply is off.
     set windows {}
     foreach {time level until} $expected {
-        lappend windows $time [expr {$until + $latency}] $level [expr {$until > $time}]
+        set end [expr {$until + $latency}]
+        set dip [expr {$until > $time}]
+        if {$merge && [llength $windows] && $time < [lindex $windows end-3]} {
+            set end [expr {max($end, [lindex $windows end-3])}]
+            set dip [expr {$dip || [lindex $windows end-1]}]
+            set edges [expr {[lindex $windows end] + 1}]
+            set windows [lreplace $windows end-3 end $end $level $dip $edges]
+            continue
+        }
+        lappend windows $time $end $level $dip 1
     }
 
     set count [llength $times]
@@ -139,6 +154,7 @@ proc wave::channel_errors {times output expected latency} {
     set window_end 0
     set window_level 0
     set window_dip 0
+    set window_edges 1
     set previous_output [lindex $output 0]
 
     for {set i 0} {$i < $count} {incr i} {
@@ -151,7 +167,8 @@ proc wave::channel_errors {times output expected latency} {
             set window_end [lindex $windows [expr {$window_index + 1}]]
             set window_level [lindex $windows [expr {$window_index + 2}]]
             set window_dip [lindex $windows [expr {$window_index + 3}]]
-            incr window_index 4
+            set window_edges [lindex $windows [expr {$window_index + 4}]]
+            incr window_index 5
             set in_window 1
             set crossings 0
             set in_wrong 0
@@ -164,8 +181,8 @@ proc wave::channel_errors {times output expected latency} {
             if {$time >= $window_end} {
                 set in_window 0
                 set expected_level $window_level
-                if {$crossings > 1 && !$window_dip} {
-                    incr glitches [expr {($crossings - 1) / 2}]
+                if {$crossings > $window_edges && !$window_dip} {
+                    incr glitches [expr {($crossings - $window_edges) / 2}]
                 }
                 if {$level != $expected_level} {
                     incr missed
@@ -177,6 +194,7 @@ proc wave::channel_errors {times output expected latency} {
             if {$level != $expected_level} {
                 if {!$in_wrong} {
                     incr wrong
+                    lappend wrong_at $time
                     set in_wrong 1
                 }
             } else {
@@ -191,9 +209,10 @@ proc wave::channel_errors {times output expected latency} {
         incr missed
         if {$level != $window_level} {
             incr wrong
+            lappend wrong_at $time
         }
     }
-    return [dict create wrong $wrong glitches $glitches missed $missed]
+    return [dict create wrong $wrong glitches $glitches missed $missed wrong_at $wrong_at]
 }
 
 # Count intervals where both outputs are high outside test mode
