@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/perturb.mk
 
 # Build every view from source
 build: logic layout

@@ -42,9 +42,13 @@ vvs vs_src 0 pwl(0 0
 + 2250n 0 {2250n+ramp} 5 2270n 5 {2270n+ramp} 0
 + 2670n 0 {2670n+ramp} 5 2710n 5 {2710n+ramp} 0
 + 2740n 0 {2740n+ramp} 5 2760n 5 {2760n+ramp} 0)
-vrst rst_src 0 pwl(0 0 150n 0 150.1n {vdd})
 vtest test_src 0 pwl(0 0 2320n 0 2320.1n {vdd} 2610n {vdd} 2610.1n 0)
-vstart start_src 0 pwl(0 0 2320n 0 2320.1n {vdd})
+
+* Tester controls with their source resistance, as in the rig
+vrst rst_tester 0 pwl(0 0 150n 0 150.1n {vdd})
+rrst rst_tester rst_src 1k
+vstart start_tester 0 pwl(0 0 2320n 0 2320.1n {vdd})
+rstart start_tester start_src 1k
 
 * Run with a 1 ns step limit
 * Nothing here is timed finer than the output check's 6 ns latency, and the

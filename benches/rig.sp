@@ -18,9 +18,16 @@ vvtb vtb 0 {vdd}
 rvs vs_src vs 1
 
 * Controller outputs
-xdhin hin_src 0 0 vtb vtb hin sky130_fd_sc_hd__buf_2
-xdlin lin_src 0 0 vtb vtb lin sky130_fd_sc_hd__buf_2
-xdtest test_src 0 0 vtb vtb test sky130_fd_sc_hd__buf_2
+* Each stimulus reaches its buffer through 1 kOhm of source resistance. An
+* ideal source on a bare gate carries only a capacitive current, which
+* ngspice must converge to 1 pA, and on fast edges elsewhere that check cut
+* the time step to femtoseconds and could stop the run.
+rdhin hin_src hin_drive 1k
+rdlin lin_src lin_drive 1k
+rdtest test_src test_drive 1k
+xdhin hin_drive 0 0 vtb vtb hin sky130_fd_sc_hd__buf_2
+xdlin lin_drive 0 0 vtb vtb lin sky130_fd_sc_hd__buf_2
+xdtest test_drive 0 0 vtb vtb test sky130_fd_sc_hd__buf_2
 
 * Device under test
 xdut hin lin ho lo vb vs vcc vdd 0 test tpulse tcode3 tcode2 tcode1 tcode0

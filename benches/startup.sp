@@ -68,6 +68,12 @@ vtest test_src 0 0
 vvs vs_src 0 0
 .include idle_tester.sp
 
+* Switch-node capacitance
+* VS is held through the rig's 1 Ohm, so the source current follows every
+* microvolt of VS, and ngspice must converge it to 1 pA. The power stage's
+* own capacitance on the switch node holds VS steady on fast steps.
+cvs vs 0 100p
+
 * Latch offset towards set
 * An extra 5 fF from q to the floating supply makes each latch favour set, so
 * only the power-on reset can bring it up reset.
