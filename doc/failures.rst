@@ -342,6 +342,78 @@ Planted delay-line fault on a drawn line
    failed. The patch now draws the long resistor in the layout as well, and
    the fault rebuilds the layout.
 
+Benches stopped with a time step too small
+   In one CI run the operation bench at tt stopped at 2.131 us on node
+   vstart#branch, and the startup bench at ss_cold stopped at 1.05 ms on
+   node vvs#branch. Each stopped again in the same clone and finished in
+   another, because Magic wrote the extracted netlists in a new order on
+   every build. The extraction now sorts them, which makes a build
+   repeatable but gives no margin.
+
+   Both nodes are the current of the first independent source in ngspice's
+   node list, and ngspice converges a source current to within 1 pA plus
+   0.1 % of its value. START came from an ideal source on a bare buffer
+   input, so its current was only that gate's capacitive current, which on a
+   short step follows every Newton update of the buffer's inner nodes. VS was
+   held through 1 Ohm, so the VS source's current followed every microvolt of
+   VS. At a fast edge elsewhere (the low-side plate driver about 1 ns after
+   LIN rose at 2130 ns, and HIN falling after the first 0.3 V dip) these
+   checks failed again and again, and the step was cut by orders of
+   magnitude. The matrix order decided whether it recovered. The tt run that
+   finished had cut its step to 5 fs at 2131.175 ns.
+
+   The deck was run to 2134 ns with 31 device orders of the drawn cells, and
+   the step fell below 0.1 ps in 5 of them. With 1 kOhm of source resistance
+   at every ideal source and bridge output that drives a gate, it fell below
+   0.1 ps in none of 10 orders, the same 5 among them. Raising the absolute
+   current tolerance to 1 nA did the same and was only a diagnostic.
+
+   The rig now feeds HIN, LIN and TEST to their buffers through 1 kOhm, the
+   operation bench feeds RST and START the same way, and the startup bench
+   has 100 pF on the switch node, the power stage's own capacitance. The
+   fuses' forced-code sources and outputs and the sequencer's output bridges
+   still drive gates directly. With only the new resistors, 2 of 11 orders
+   still fell below 0.1 ps, and during the search the operation bench still
+   takes steps down to 4.8 fs (method=gear). Those sources need the same
+   resistance.
+
+   ``make perturb`` then ran each bench with another netlist order, one input
+   edge moved by 1 ps, reltol at 2e-3 and at 5e-4, method=gear, and the step
+   limit halved. A run counts as the same when it finishes, prints every
+   figure, keeps every row's verdict and moves no figure by more than 1 %
+   plus 0.005.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corners
+        - Runs
+        - Same verdict
+        - Smallest step
+      * - operation
+        - tt
+        - 6
+        - 6
+        - 4.8 fs
+      * - startup
+        - tt, ss_cold
+        - 12
+        - 12
+        - 2.4 ps
+      * - delay
+        - tt, ss_hot
+        - 12
+        - 11
+        - not recorded
+
+   The delay run at tt with reltol 2e-3 moved the plate-driver peak from
+   1.501 V to 1.471 V, over the tolerance, and its rows stayed met. The
+   delays moved by up to 37 ps. The cmti bench was not run, because one of
+   its runs starts three simulations at once. The operation bench at ss_hot
+   and the other benches were not run either, and no run reproduced the stop
+   with the old benches.
+
 Phase detector bench after the buffer gained a port
    The buffer's drawn cell needs a substrate port, and the phase detector's
    own bench still instanced the buffer with four ports, so its configuration

@@ -609,7 +609,7 @@ proc main {argv} {
             set config $folder/configs/$bench.$perturbation.toml
             switch -glob -- $perturbation {
                 base {
-                    set config ${-config}
+                    set generated $text
                 }
                 order {
                     set generated $order_text
@@ -637,7 +637,7 @@ proc main {argv} {
                     set generated [add_options $text "method=gear"]
                 }
             }
-            if {$perturbation ne "base" && ![info exists problem]} {
+            if {![info exists problem]} {
                 set channel [open $config w]
                 puts -nonewline $channel $generated
                 close $channel
