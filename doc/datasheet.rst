@@ -13,15 +13,16 @@ holds its latch reset while that supply is low, and an input interlock holds
 both outputs low while both inputs are high.
 
 Every figure here comes from the sign-off run that ``make test`` makes (the
-bench is named beside each figure), in the CI run of commit 66330fb (named
+bench is named beside each figure), in the CI run of commit e975b43 (named
 in the README), unless the text names another run. The
 level-shifter core, the delay lines, the output buffers and the phase
 detector are simulated from their drawn layouts, extracted by
-``layout/extract.tcl``, and the kit's logic cells from their schematics with
-junction areas. ``signoff sim signoff/vioshift.toml BENCH --corner CORNER``
-repeats one bench at one corner. The real-number model in ``model/`` agrees
-with the transistors' HIN to HO delay within 0.11 % at tt and within
-0.24 % at the four other corners (bench model).
+``layout/extract.tcl``, and the kit's logic cells inside the IP from the
+kit's own layouts of those cells, extracted. ``signoff sim
+signoff/vioshift.toml BENCH --corner CORNER`` repeats one bench at one
+corner. The real-number model in ``model/`` agrees
+with the transistors' HIN to HO delay within 0.09 % at tt and within
+0.16 % at the four other corners (bench model).
 
 Pins
 ----
@@ -183,7 +184,7 @@ measured at any corner.
    * - Drain to source of a 1.8 V plate driver
      - 1.95 V
      - 1.8 V FETs, 0 to 1.95 V
-     - 1.73 V (ff_hot, cmti at 20 V/ns)
+     - 1.72 V (ff_hot, function and cmti at 20 V/ns)
    * - Deep n-well to substrate
      - 16.95 V
      - breakdown of the kit's junction model
@@ -287,8 +288,8 @@ ss_cold,ss_hot,tt --at vdrv=2.1,1.8,1.5``, on the extracted buffer).
      - 0.16
      - reset
 
-Under mismatch at tt (10 samples, reset bench) the release level spans 2.59
-to 2.72 V, the trip level 2.39 to 2.52 V and the hysteresis 0.13 to 0.15 V.
+Under mismatch at tt (10 samples, reset bench) the release level spans 2.61
+to 2.71 V, the trip level 2.41 to 2.49 V and the hysteresis 0.13 to 0.16 V.
 A run of 10 samples at each of the five corners, made during design and not
 in CI, reached a release level of 2.89 V and a trip level of 2.13 V, so the
 lockout can release only 80 mV below the lowest floating supply.
@@ -343,19 +344,19 @@ paths.
      - Limit
      - Bench
    * - HIN to HO delay, rising (ns)
-     - 3.74
-     - 4.48
-     - 5.13
-     - 2.86
-     - 3.54
+     - 3.83
+     - 4.65
+     - 5.30
+     - 2.92
+     - 3.61
      - 6
      - delay
    * - HIN to HO delay, falling (ns)
-     - 3.72
-     - 4.61
-     - 5.21
-     - 2.83
-     - 3.45
+     - 3.87
+     - 4.93
+     - 5.43
+     - 2.92
+     - 3.54
      - 6
      - delay
    * - HO errors at 10 and 20 V/ns
@@ -367,43 +368,43 @@ paths.
      - 0
      - cmti
    * - Rising skew after the search (ns)
-     - 0.092
-     - 0.133
-     - 0.128
+     - 0.058
+     - 0.100
+     - 0.095
      - 0.065
-     - 0.061
+     - 0.063
      - 0.4
      - skew
    * - Falling skew after the search (ns)
-     - 0.167
-     - 0.229
-     - 0.207
-     - 0.077
-     - 0.077
+     - 0.044
+     - 0.172
+     - 0.188
+     - 0.055
+     - 0.059
      - 0.8
      - skew
    * - Rising skew at code 1000 (ns)
-     - 0.077
-     - 0.136
-     - 0.093
      - 0.055
-     - 0.063
+     - 0.082
+     - 0.076
+     - 0.037
+     - 0.038
      -
      - skew
    * - Falling skew at code 1000 (ns)
-     - 0.062
-     - 0.120
-     - 0.114
-     - 0.044
-     - 0.051
+     - 0.040
+     - 0.068
+     - 0.063
+     - 0.028
+     - 0.038
      -
      - skew
    * - Skew drift from -40 C to 125 C, search at 27 C (ns)
-     - 0.021
-     - 0.046
+     - 0.011
+     - 0.027
      - not run
      - not run
-     - 0.010
+     - 0.007
      -
      - drift
    * - Search distance from the best code (LSB)
@@ -424,9 +425,9 @@ paths.
      - pulse
    * - Shortest input pulse passed, with every longer one (ns)
      - 0.95
-     - 1.00
+     - 0.98
      - 1.05
-     - 0.83
+     - 0.80
      - 0.88
      - 10
      - minpulse
@@ -438,18 +439,34 @@ paths.
      - 0
      -
      - minpulse
+   * - Shortest pulse at either core's input (ns)
+     - 1.59
+     - 1.76
+     - 1.71
+     - 1.03
+     - 1.13
+     - 1.2 (tt, ss), 0.7 (ff), least
+     - corepulse
+   * - HO errors after a 30 % switch-node ring, 10 and 20 V/ns (printed)
+     - 4, 4
+     - 4, 2
+     - 0, 0
+     - 1, 1
+     - 2, 2
+     - 0, not yet met
+     - ring
    * - Model delay error (%)
+     - 0.09
+     - 0.16
      - 0.11
-     - 0.24
-     - 0.06
-     - 0.14
-     - 0.17
+     - 0.15
+     - 0.11
      - 10 at tt
      - model
    * - Smallest mirror pulse swing (% of the driver supply)
-     - 85.8
-     - 92.8
-     - 89.8
+     - 85.9
+     - 92.9
+     - 90.1
      - 81.6
      - 78.7
      - 70 (least)
@@ -471,17 +488,17 @@ paths.
      - 0
      - startup
 
-At tt the supplies draw 101.0 uA in all at 2 MHz with VS held and test mode
-off (VDD 7.7 uA, VCC 47.2 uA, VB 46.2 uA, limit 200 uA, bench supply), and
+At tt the supplies draw 101.2 uA in all at 2 MHz with VS held and test mode
+off (VDD 7.9 uA, VCC 47.2 uA, VB 46.2 uA, limit 200 uA, bench supply), and
 the operation bench (power-up, switching with VS following, the search and
 switching with the fused code) has no error. The 570 kOhm load resistor of
 each core's lockout draws about 6 uA of that from its driver supply, an
 estimate from its value that no bench measures apart. With VDD at 1.62 V
-and the driver supplies at 2.97 V, the ff corners give delays of 3.50 and
-4.19 ns rising and 3.57 and 4.17 ns falling (ff_cold, ff_hot) and mirror
+and the driver supplies at 2.97 V, the ff corners give delays of 3.59 and
+4.28 ns rising and 3.72 and 4.30 ns falling (ff_cold, ff_hot) and mirror
 pulses of at least 73.9 % (bench delay and pulse).
 
-The trim step is 89 ps at tt, from -752 ps of skew at code 0 to +588 ps at
+The trim step is 89 ps at tt, from -754 ps of skew at code 0 to +579 ps at
 code 15 in the search bench.
 
 .. image:: plots/skew_vs_code.png
@@ -522,8 +539,8 @@ the 1.8 V drivers stay one thick-oxide threshold inside VDD.
      - 0 to 5.0 V (SkyWater PDK documentation, device details, MiM
        capacitor)
    * - Drain to source of a 1.8 V plate driver
-     - 1.73 V
-     - ff_hot, cmti at 10 and 20 V/ns and delay
+     - 1.72 V
+     - ff_hot, function (1.72 V in cmti and delay)
      - 0 to 1.95 V in the same documentation, 1.98 V with VDD at its top
    * - Drift of a middle plate over 100 us at VS = 5 V
      - 2.5 mV
@@ -594,6 +611,25 @@ level is not drawn, and its HO, LO and TPULSE routes carry estimated loads
 Known limits
 ------------
 
+- An input edge that reaches the high-side core while the switch node is
+  still slewing from the previous edge is lost, and HO keeps the old state
+  until the next HIN edge. In a half bridge the switch node moves right
+  after HO does, so a HIN pulse or gap of a few nanoseconds can leave HO
+  high after HIN has fallen, or low after it has risen. The follow bench
+  drives pulses and gaps of 0.5 to 10 ns with the switch node following the
+  outputs at 10 V/ns, and its errors are printed at tt (3 errors).
+  In runs made during design with the full 0.25 ns ladder (tt and ss_hot at
+  10 V/ns), HIN pulses of 1.25 to 3.25 ns and gaps of 2.25 to 4.0 ns failed,
+  and none of 4.25 ns or longer did, so keep HIN pulses and gaps at 5 ns or
+  longer. LO sits on a
+  fixed supply and follows every pulse that its delay line passes.
+- A ring of the switch node after a ramp reverses the coupling current while
+  the ramp's pulses are still decaying, and a 30 % ring can set HO from low
+  (4 errors at tt, and up to 4 at the other corners except ss_hot, bench
+  ring). A 20 % ring held at tt in a run made during
+  design (``signoff sim signoff/vioshift.toml ring --corner tt --at ring=0.2``).
+  The next core in ``circuits/next`` removes both limits on its schematic
+  (see *Output state after switch-node events*).
 - The lockout levels follow the NMOS threshold and the poly resistor. At
   crossings of the ranges beyond the five corners (sf at 125 C, and ff at
   125 C with high resistors) the reset tripped at 2.16 V or lower (1.98 V at
@@ -601,10 +637,11 @@ Known limits
   were run (``make crossings``) before the lockout had its hysteresis, which
   lowers the falling level by about 0.15 V, so they are worse now.
 - Each path holds every level for at least the delay of two kit delay cells
-  after its delay line (about 0.7 ns at ff, -40 C, 1 ns at tt and 1.9 ns at
-  ss), so an input pulse just long enough to pass the delay line reaches HO
-  or LO stretched to that width, a shorter one is swallowed, and an edge
-  that follows a shorter gap comes that much later. Leave a dead time
+  after its delay line (the shortest pulse at the core input is given in the
+  characteristics, bench corepulse), so an input pulse just long enough to
+  pass the delay line reaches HO or LO stretched to that width, a shorter
+  one is swallowed, and an edge that follows a shorter gap comes that much
+  later. Leave a dead time
   between the inputs longer than this hold, and expect the delay figures
   only for edges at least 2 ns apart. Without that stage, a pulse of about
   the core's recovery time set the latch and lost its reset (see the design

@@ -431,9 +431,11 @@ has a row in ``signoff/pending``.
      - high
      - ``layout/extract.tcl`` writes every extraction in a fixed order
        (terminals of each device in a fixed order, devices sorted and
-       numbered afresh); three builds gave identical netlists. The stimulus
-       of every bench reaches its buffer through 1 kOhm, so no ideal source
-       drives a bare gate.
+       numbered afresh); three builds gave identical netlists. The common
+       rig feeds HIN, LIN and TEST to their buffers through 1 kOhm, the
+       operation bench feeds RST and START the same way, and the startup
+       bench has 100 pF on the switch node. The fuse sources and the
+       sequencer's bridges still drive gates directly, which stays open.
      - ``make perturb`` (not part of CI); its runs are recorded in the
        design failures.
    * - D6

@@ -18,13 +18,15 @@ The [datasheet](doc/datasheet.rst) gives the pins, conditions and characteristic
 
 ## Layout
 
-Every analog block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators: the level-shifter core (`ls_core`: edge driver, the four coupling capacitors, the floating mirrors, and the latch with its lockout), the delay line (`dline`), the output buffer (`tbuf`) and the phase detector (`phdet`). The high-side and low-side copies of each block are one drawn cell. `make layout` writes each cell's GDS in `build/layout/` and the project's own extraction of it (`layout/extract.tcl`), in which the fingers of each transistor are folded into one device, and every transistor row of `signoff/vioshift.toml` simulates those extractions.
+Every analog block is drawn by a short Magic Tcl script in `layout/` from the kit's device generators: the level-shifter core (`ls_core`: edge driver, the four coupling capacitors, the floating mirrors, and the latch with its lockout), the delay line (`dline`), the output buffer (`tbuf`) and the phase detector (`phdet`). The high-side and low-side copies of each block are one drawn cell. `make layout` writes each cell's GDS in `build/layout/` and the project's own extraction of it (`layout/extract.tcl`), in which the fingers of each transistor are folded into one device, and every transistor row of `signoff/vioshift.toml` simulates those extractions. The extraction writes each device's interchangeable terminals in a fixed order and sorts the devices, so every build of a layout gives the same netlist and the solver takes the same path.
+
+The next level-shifter core, which resends every level after a switch-node event and blanks its decoders on common-mode pulses, is in `circuits/next/` and `layout/next/`. It is described, with its review and its status, in [Output state after switch-node events](doc/output_state.rst). It is not the product yet, because its drawing takes the delay at ss_hot over 6 ns.
 
 | Cell | Size | Area (`CELL.area_um2`) | Matching drawn | Own configuration and row |
 |---|---|---|---|---|
 | ls_core | 111.9 um by 137.4 um | 15,373 um2 | capacitors, mirror halves and decoders mirrored about one axis, equal 21.85 um plate routes on metal3, floating part in a deep n-well of 8,283 um2 | `signoff/ls_core.toml` (locked limits), `core_cmti`, planted layout fault |
 | dline | 45.4 um by 32.2 um | 1,460 um2 | fifteen unit capacitors in one row with dummies, bits in common-centroid order | `signoff/dline.toml`, `dline_step` |
-| tbuf | 33.2 um by 16.5 um | 550 um2 | stages in signal order, in a deep n-well of its own so the high-side copy floats on VS | `signoff/tbuf.toml`, `tbuf_delay` |
+| tbuf | 33.2 um by 16.5 um | 549 um2 | stages in signal order, in a deep n-well of its own so the high-side copy floats on VS | `signoff/tbuf.toml`, `tbuf_delay` |
 | phdet | 71.7 um by 21.7 um | 1,557 um2 | high-side and low-side halves mirrored about one axis | `signoff/phdet.toml`, `phdet_offset` |
 
 Each configuration checks DRC (KLayout and Magic), LVS and the extraction against the schematic, and runs its row on the extracted cell at the five corners. The areas are those of the sign-off runs named below.
@@ -33,27 +35,27 @@ Each configuration checks DRC (KLayout and Magic), LVS and the extraction agains
 
 ## Results
 
-Every figure below is from the CI run of commit 66330fb on a clean clone (`.ci/run`, which ran `signoff run` on each configuration in `signoff/`), and the Run column names the bench. In that run the dline, ls_core, phdet and tbuf configurations ended in SIGNOFF PASS, and `signoff/vioshift.toml` met all 47 of its rows but ended in SIGNOFF FAIL, because its planted delay-line fault patched only the schematic of the now drawn line, so the fault's run stopped on an extraction that no longer matched. Commit 8491d5b draws the planted resistor in the layout as well; see the note after the tables for what was run on it. Every transistor row simulates the drawn and extracted level-shifter core, delay lines, buffers and phase detector, and the kit's logic cells from their schematics with junction areas. signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models and the kit's cells are not drawn. The model rows compare the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner.
+Every figure below is from the CI run of commit e975b43 on a clean clone with an empty HOME (`.ci/run`, which ran `signoff run` on each configuration in `signoff/`), and the Run column names the bench. All five configurations ended in SIGNOFF PASS, with 49 of 49 rows and 7 of 7 planted faults for `signoff/vioshift.toml`. The commits after e975b43 change only documents, the perturbation runner and its test (`tests/tools/perturb.test`, 36 cases, passed when it was added), and no bench, circuit, layout or configuration. Every transistor row simulates the drawn and extracted level-shifter core, delay lines, buffers and phase detector, and every kit logic cell inside the IP from the kit's own layout of that cell, extracted (`parasitics = "c"`). signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model rows compare the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner. The [datasheet](doc/datasheet.rst) gives every corner.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
-| delay_rise | at most 6 ns | 3.74 ns | 5.13 ns (ss_hot) | delay | met |
-| delay_fall | at most 6 ns | 3.72 ns | 5.21 ns (ss_hot) | delay | met |
+| delay_rise | at most 6 ns | 3.83 ns | 5.30 ns (ss_hot) | delay | met |
+| delay_fall | at most 6 ns | 3.87 ns | 5.43 ns (ss_hot) | delay | met |
 | cmti, 10 V/ns | 0 errors | 0 | 0 | cmti | met |
 | cmti_20, 20 V/ns (stretch) | 0 errors | 0 | 0 | cmti | met |
 | core_cmti, core alone, 10 V/ns | 0 errors | 0 | 0 | core_cmti (ls_core configuration) | met |
-| skew_rise | at most 0.4 ns | 0.092 ns | 0.134 ns (ss_cold) | skew, 10 samples | met |
-| skew_fall | at most 0.8 ns | 0.167 ns | 0.229 ns (ss_cold) | skew, 10 samples | met |
-| skew_untrimmed (stretch, printed) | none | 0.077 ns | 0.136 ns (ss_cold) | skew, 10 samples | printed |
-| skew_untrimmed_fall (project, stretch, printed) | none | 0.062 ns | 0.120 ns (ss_cold) | skew, 10 samples | printed |
-| skew_drift (stretch, printed) | none | 0.021 ns | 0.046 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
+| skew_rise | at most 0.4 ns | 0.058 ns | 0.100 ns (ss_cold) | skew, 10 samples | met |
+| skew_fall | at most 0.8 ns | 0.044 ns | 0.188 ns (ss_hot) | skew, 10 samples | met |
+| skew_untrimmed (stretch, printed) | none | 0.055 ns | 0.082 ns (ss_cold) | skew, 10 samples | printed |
+| skew_untrimmed_fall (project, stretch, printed) | none | 0.040 ns | 0.068 ns (ss_cold) | skew, 10 samples | printed |
+| skew_drift (stretch, printed) | none | 0.011 ns | 0.027 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
 | search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
-| supply_current | at most 200 uA | 101.0 uA | tt only | supply | met |
+| supply_current | at most 200 uA | 101.2 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
 | startup, with dips to 0.3, 1 and 2 V | 0 errors | 0 | 0 | startup | met |
-| model_delay | at most 10 % | 0.11 % | tt only | model | met |
+| model_delay | at most 10 % | 0.09 % | tt only | model | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.92 ns, 0.64 ns | | flow | met |
@@ -70,17 +72,27 @@ The project's own rows guard the device ratings, the pulse margin, the protectio
 | uvlo_errors | 0 | 0 | 0 | uvlo |
 | uvlo_hysteresis, smaller core | at least 0.1 V | 0.15 V | 0.12 V (ff_cold) | reset |
 | reset_release, reset_trip (both cores, 10 us ramps) | at most 2.85 V, at least 2.1 V | 2.63 V, 2.48 V | 2.81 V (ss_cold), 2.22 V (ff_hot) | reset |
-| reset_release, reset_trip and uvlo_hysteresis under mismatch (printed) | none | 2.59 to 2.72 V, 2.39 to 2.52 V, 0.13 to 0.15 V | tt only | reset, 10 samples |
+| reset_release, reset_trip and uvlo_hysteresis under mismatch (printed) | none | 2.61 to 2.71 V, 2.41 to 2.49 V, 0.13 to 0.16 V | tt only | reset, 10 samples |
 | min_pulse (shortest pulse passed with every longer one) | at most 10 ns | 0.95 ns | 1.05 ns (ss_hot) | minpulse |
 | short_pulse_stuck (outputs left high after a pulse, 25 ps steps from 1.3 to 0.8 ns) | 0 | 0 | 0 | minpulse |
+| core_pulse (shortest pulse at either core's input, tt and ss) | at least 1.2 ns | 1.59 ns | 1.59 ns (tt) | corepulse |
+| core_pulse_ff (the same at ff) | at least 0.7 ns | | 1.03 ns (ff_cold) | corepulse |
 | model_protect (model's own checks of the protections) | 0 failures | 0 | tt only | model |
-| model_delay_corners (printed) | none | | 0.24 % (ss_cold) | model |
+| model_delay_corners (printed) | none | | 0.16 % (ss_cold) | model |
 | cap_voltage (10 and 20 V/ns), and in the delay, function, dwell and operation benches | at most 5.0 V on one capacitor | 2.90 V | 3.03 V (ss_cold, dwell); 3.20 V in operation (tt only) | cmti, delay, function, dwell, operation |
-| plate_driver_voltage (10 and 20 V/ns), and in the delay, function and operation benches | at most 1.98 V | 1.50 V | 1.73 V (ff_hot) | cmti, delay, function, operation |
+| plate_driver_voltage (10 and 20 V/ns), and in the delay, function and operation benches | at most 1.98 V | 1.50 V | 1.72 V (ff_hot) | cmti, delay, function, operation |
 | middle_plate_drift over 100 us at VS = 5 V | at most 0.05 V | 0.0013 V | 0.0025 V (ss_hot) | dwell |
 | dwell_errors | 0 | 0 | 0 | dwell |
-| pulse_swing | at least 70 % | 85.8 % | 78.7 % (ff_hot) | pulse |
-| pulse_10ns, pulse_swing, delay_rise, delay_fall and cmti at ff_cold and ff_hot with VDD 1.62 V and 2.97 V driver supplies | as the rows above | | 0 missed edges, 73.9 %, 4.19 ns, 4.17 ns, 0 errors (ff_hot) | pulse, delay, cmti |
+| pulse_swing | at least 70 % | 85.9 % | 78.7 % (ff_hot) | pulse |
+| pulse_10ns, pulse_swing, delay_rise, delay_fall and cmti at ff_cold and ff_hot with VDD 1.62 V and 2.97 V driver supplies | as the rows above | | 0 missed edges, 73.9 %, 4.28 ns, 4.30 ns, 0 errors (ff_hot) | pulse, delay, cmti |
+
+Two printed rows show what the present core does not yet meet (both stand in [signoff/pending](signoff/pending)):
+
+| Row | Limit | tt | Other corners | Run |
+|---|---|---|---|---|
+| follow_errors, VS following HO and LO at 10 V/ns, pulses and gaps of 0.5 to 10 ns (stretch) | 0 | 3 | not run in CI | follow |
+| ring_errors, 30 % ring, 10 and 20 V/ns (stretch) | 0 | 4, 4 | ss_cold 4, 2; ss_hot 0, 0; ff_cold 1, 1; ff_hot 2, 2 | ring |
+| ring_errors_50, 50 % ring, 10 and 20 V/ns (stretch) | 0 | 5, 4 | up to 8 (ff_cold) | ring |
 
 Each drawn block's own configuration runs one row on the block alone at the five corners, on its extraction:
 
@@ -91,41 +103,42 @@ Each drawn block's own configuration runs one row on the block alone at the five
 | `signoff/phdet.toml` | phdet_offset | at most 40 ps | 6.0 ps | 9.7 ps (ss_hot) |
 | `signoff/ls_core.toml` | core_cmti | 0 errors | 0 | 0 |
 
-After that run, the planted faults ran again on commit 31221af with `signoff run signoff/vioshift.toml --only faults` in a clean clone: every patched copy failed its row (delay_rise at the five corners for the long delay-line resistor, cmti, interlock_errors, uvlo_hysteresis, short_pulse_stuck at four corners, and logic_bench). That check was stopped before its own clean rerun of the rows had finished, so it did not print a verdict, and no full CI run was made after 66330fb.
-
-`make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. The [design review](doc/design_review.rst) records what it found. The reset and startup benches ran again at those crossings on the lockout as it is now: on every crossing the lockout's release level stays at or under 3.02 V (fs, -40 C, high supplies; 2.95 V at ss, -40 C, low resistors) and its trip level at or over 2.00 V (sf, 125 C, low supplies), and the 200 ns dip to 2 V left HO or LO set at the three crossings where the trip level is 2.17 V or lower (sf at 125 C with either supply end, and ff at 125 C with high resistors), the same three as before the hysteresis. That case stays open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
+`make crossings` runs the pulse, delay, cmti, reset, startup and skew benches at 18 crossings of the specification's ranges beyond the five locked corners, outside CI. It was not run on this commit. The [design review](doc/design_review.rst) records what its earlier runs found, and the lockout's crossings stay open in [signoff/pending](signoff/pending), which CI prints. Only `SIGNOFF PASS` is signed off.
 
 ## Run time
 
-The CI run of commit 66330fb took 4,012 s (66.9 minutes) of wall time and 368 CPU minutes on 8 cores, on a clean clone with an empty HOME: the four block configurations about 2 minutes, the rows of `signoff/vioshift.toml` 2,622 s and its six planted faults 1,310 s. The table gives the wall time of one run of each bench in that run, averaged over its runs, while signoff ran up to eight at once (each run is one ngspice thread), and the number of runs.
+The CI run of commit e975b43 took 5,617 s (93.6 minutes) of wall time on 8 cores, on a clean clone with an empty HOME, while two other ngspice runs of the perturbation target shared the machine: the block configurations about 3 minutes, the rows of `signoff/vioshift.toml` 5,088 s and its seven planted faults 436 s. The table gives the wall time of one run of each bench in that run, averaged over its runs, while signoff ran up to eight at once (each run is one ngspice thread), the number of runs, and their sum in minutes, 621 in all. Runs took longer than in the CI run before it (for example startup 585 s against 286 s), because the kit's logic cells are now simulated from their extracted layouts and the machine was shared.
 
-| Bench | Time per run | Runs | CPU minutes |
+| Bench | Time per run | Runs | Minutes |
 |---|---|---|---|
-| skew | 126 s | 50 (10 samples) | 105 |
-| drift (three simulations a run) | 160 s | 30 (10 samples) | 80 |
-| search | 358 s | 5 | 30 |
-| startup | 286 s | 5 | 24 |
-| uvlo | 262 s | 5 | 22 |
-| minpulse | 235 s | 5 | 20 |
-| function | 145 s | 5 | 12 |
-| reset | 31 s | 15 (10 samples at tt) | 8 |
-| cmti | 39 s | 12 | 8 |
-| interlock | 83 s | 5 | 7 |
-| model | 50 s | 5 | 4 |
-| delay | 34 s | 7 | 4 |
-| operation | 229 s | 1 | 4 |
-| dwell | 41 s | 5 | 3 |
-| pulse | 23 s | 7 | 3 |
-| flow | 136 s | 1 | 2 |
-| supply | 100 s | 1 | 2 |
+| skew | 191 s | 50 (10 samples) | 159 |
+| drift (three simulations a run) | 271 s | 30 (10 samples) | 136 |
+| startup | 585 s | 5 | 49 |
+| search | 574 s | 5 | 48 |
+| uvlo | 502 s | 5 | 42 |
+| minpulse | 480 s | 5 | 40 |
+| ring | 76 s | 20 | 25 |
+| function | 212 s | 5 | 18 |
+| cmti | 74 s | 12 | 15 |
+| reset | 54 s | 15 (10 samples at tt) | 14 |
+| interlock | 152 s | 5 | 13 |
+| follow | 749 s | 1 | 12 |
+| corepulse | 127 s | 5 | 11 |
+| dwell | 91 s | 5 | 8 |
+| model | 85 s | 5 | 7 |
+| delay | 61 s | 7 | 7 |
+| operation | 389 s | 1 | 6 |
+| pulse | 46 s | 7 | 5 |
+| flow | 277 s | 1 | 5 |
+| supply | 166 s | 1 | 3 |
 
-This is far over the aim of 25 minutes, and over the specification's 30, and it stands in [signoff/pending](signoff/pending) as `ci_time`. The drawn delay line, buffer and phase detector made every whole-circuit run slower, the lockout, interlock and minimum-pulse benches and the mismatch rows of the lockout added about 65 CPU minutes, and the planted minimum-width fault reruns the pulse ladder at the five corners one after another, which alone took about 20 minutes of the fault check. The landing run stays inside CI's 120-minute limit.
+This is over the aim of 25 minutes and the specification's 30, and it stands in [signoff/pending](signoff/pending) as `ci_time`. The planted minimum-width faults now rerun only the short corepulse deck, which took the fault check from 1,310 s to 436 s.
 
 ## Set-up
 
 You need the `signoff` command (the project's sign-off tool, on PATH), ngspice 45 with XSPICE and its Icarus co-simulation library, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, Tcl 8.6 with tcllib, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 
-`make plots` redraws the datasheet's plots and needs gnuplot as well. `make layout-png` redraws the plots of the drawn cells with KLayout, and `make crossings` runs the crossed corners (about 70 CPU minutes).
+`make plots` redraws the datasheet's plots and needs gnuplot as well. `make layout-png` redraws the plots of the drawn cells with KLayout, and `make crossings` runs the crossed corners (about 70 CPU minutes). `make perturb` reruns deck benches at tt and at each bench's worst corner with small perturbations (the extracted netlists in another order, a stimulus edge moved by 1 ps, `reltol` at 2e-3 and 5e-4, `method=gear`, the step limit halved) and compares each verdict with the unperturbed run, for example `make perturb BENCHES="delay cmti" CORNERS=tt`. Neither is part of CI.
 
 Run the main job, the operation bench at the typical corner, which prints its figures:
 
