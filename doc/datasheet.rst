@@ -143,7 +143,9 @@ Sequencer ports
 A search takes four decisions of six TCK cycles each. The code settles for at
 least two cycles before each rising TPULSE, and SIGN is sampled on the edge
 that ends TPULSE, while both outputs are still high. The tester reads TCODE
-before it leaves test mode and fuses it into TRIM.
+before it leaves test mode and fuses it into TRIM. Hold VS at VSS during the
+search. The phase detector reads HO against ground. With VS at 5 V, HO reads
+high throughout, SIGN stays 1 whatever the skew, and the search fails.
 
 Absolute maximum ratings
 ------------------------
@@ -246,14 +248,17 @@ Once released, the lockout asserts again only when the supply falls below a
 lower, falling threshold, so a drooping bootstrap supply turns HO off
 cleanly instead of leaving the high-side switch half on. After the lockout,
 HO stays low until the next rising edge of HIN above the rising threshold,
-because the latch is set by edges only. The rising threshold sits below the
-lowest floating supply of 2.97 V, and the falling threshold above 2.1 V, so
-a dip of the supply to 2 V always resets the latch. Down to the falling
-threshold HO stays at VB with its 1 pF load (bench uvlo), and the tapered
-buffer still switches 1 pF from rail to rail: its delay is 1.5 to 1.9 ns
-with 2.1 V across it, against 0.9 to 1.2 ns at the corners' own supplies,
-and grows to 3.4 to 4.7 ns at 1.5 V, where the gate is no longer fully
-enhanced in time (``signoff sim signoff/tbuf.toml tbuf_delay --corner
+because the latch is set by edges only. A collapse of VB - VS to 0.3 V with
+20 ns edges both ways fails this. Nothing conducts at 0.3 V, so the latch
+keeps its state, and HO comes back high without a HIN edge. The rising
+threshold sits below the lowest floating supply of 2.97 V, and the falling
+threshold above 2.1 V, so a dip of the supply to 2 V resets the latch at the
+five corners. Down to the falling threshold HO stays at VB with its 1 pF
+load (bench uvlo), and the tapered buffer still switches 1 pF from rail to
+rail: its delay is 1.5 to 1.9 ns with 2.1 V across it, against 0.9 to
+1.2 ns at the corners' own supplies, and grows to 3.4 to 4.7 ns at 1.5 V,
+where the gate is no longer fully enhanced in time
+(``signoff sim signoff/tbuf.toml tbuf_delay --corner
 ss_cold,ss_hot,tt --at vdrv=2.1,1.8,1.5``, on the extracted buffer).
 
 .. list-table::
@@ -298,9 +303,10 @@ The uvlo bench ramps VB - VS from the corner's supply down to 1.6 V in 8 us
 and back up in 8 us. HIN is held high through the fall and the start of the
 rise, then pulses every 200 ns, so the rising level is read to within one
 pulse (about 45 mV). The reset bench reads both cores' reset levels on 10 us
-ramps. The startup bench dips both driver supplies to 0.3, 1 and 2 V for
-200 ns with either input held high, and HO and LO come back low at every
-corner.
+ramps. The startup bench steps the source of each driver supply to 0.3, 1
+and 2 V for 200 ns, with either input held high. Through the bench's 1 Ohm
+and 100 nF, VB - VS reaches about 0.55, 1.19 and 2.11 V, and HO and LO come
+back low at every corner.
 
 Input interlock
 ---------------

@@ -137,8 +137,8 @@ Second review
        LO is on is shoot-through of the bridge.
      - high
      - The reset is a level detector with no memory of the supply (see C4).
-     - ``startup`` with dips to 0.3, 1 and 2 V for 200 ns, each with HIN and
-       with LIN held high, at every corner.
+     - ``startup`` with the supply source dipped to 0.3, 1 and 2 V for
+       200 ns, each with HIN and with LIN held high, at every corner.
 
 Faults of the first schematic
 -----------------------------

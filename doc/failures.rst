@@ -64,7 +64,7 @@ HO came up set after a quick restart
    2 V at ff_hot did not reset. The reset is now a level detector whose
    sensor runs near its zero-temperature-coefficient point, with a release
    level between 2.26 V and 2.73 V over the five corners, and the startup
-   bench dips the supplies to 0.3, 1 and 2 V.
+   bench steps the supply sources to 0.3, 1 and 2 V.
 
 Coupling capacitor voltage
    The top plates rest 0.6 to 0.85 V above VS, so one capacitor held up to

@@ -54,7 +54,7 @@ Every figure below is from the CI run of commit e975b43 on a clean clone with an
 | supply_current | at most 200 uA | 101.2 uA | tt only | supply | met |
 | operation_tt | 0 errors | 0 | tt only | operation | met |
 | function | 0 errors | 0 | 0 | function | met |
-| startup, with dips to 0.3, 1 and 2 V | 0 errors | 0 | 0 | startup | met |
+| startup, with the supply source dipped to 0.3, 1 and 2 V (the supply reaches about 0.55, 1.19 and 2.11 V) | 0 errors | 0 | 0 | startup | met |
 | model_delay | at most 10 % | 0.09 % | tt only | model | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | logic | met |
 | flow_drc | 0 violations | 0 | | flow | met |
