@@ -331,7 +331,9 @@ Characteristics
 The corners are tt (1.8 V, 3.3 V, 27 C), ss_cold and ss_hot (1.62 V, 2.97 V,
 -40 C and 125 C, resistors and capacitors high), ff_cold and ff_hot (1.98 V,
 3.63 V, -40 C and 125 C, resistors and capacitors low). Skew figures are the
-worst of 10 fixed-seed mismatch samples at each corner. The skew after the
+worst of 10 fixed-seed mismatch samples at each corner, but for the skew
+drift, which is the worst of 10 samples at tt and has no samples at ss_cold
+and ff_hot (CI run of commit abc92da). The skew after the
 search is the difference of the HIN to HO and LIN to LO delays, each taken
 from its own input pin, with LIN pulsed 12 ns after HIN, because the
 interlock holds both outputs low while both inputs are high. The untrimmed
@@ -407,10 +409,10 @@ paths.
      - skew
    * - Skew drift from -40 C to 125 C, search at 27 C (ns)
      - 0.011
-     - 0.027
+     - 0.019
      - not run
      - not run
-     - 0.007
+     - 0.005
      -
      - drift
    * - Search distance from the best code (LSB)

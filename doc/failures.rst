@@ -433,8 +433,10 @@ CI time
    longer steps, and the core's extraction folds its fingers (all before the
    lockout and interlock). The KLU solver (``.options klu``) made the pulse
    bench at tt about 5 % faster and moved its swing figure in the fourth
-   digit, and was not adopted. The locked mismatch samples of the skew and
-   drift rows set a floor of about 140 CPU minutes.
+   digit, and was not adopted. The locked limits now sample the drift at tt
+   only, and print it without samples at ss_cold and ff_hot. In the CI run
+   of commit abc92da the skew runs took 89 and the drift runs 30 of the 319
+   run-minutes, and the whole run 3,290 s.
 
 Output state
 ------------

@@ -35,7 +35,7 @@ Each configuration checks DRC (KLayout and Magic), LVS and the extraction agains
 
 ## Results
 
-Every figure below is from the CI run of commit e975b43 on a clean clone with an empty HOME (`.ci/run`, which ran `signoff run` on each configuration in `signoff/`), and the Run column names the bench. All five configurations ended in SIGNOFF PASS, with 49 of 49 rows and 7 of 7 planted faults for `signoff/vioshift.toml`. The commits after e975b43 change only documents, the perturbation runner and its test (`tests/tools/perturb.test`, 36 cases, passed when it was added), and no bench, circuit, layout or configuration. Every transistor row simulates the drawn and extracted level-shifter core, delay lines, buffers and phase detector, and every kit logic cell inside the IP from the kit's own layout of that cell, extracted (`parasitics = "c"`). signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model rows compare the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner. The [datasheet](doc/datasheet.rst) gives every corner.
+Every figure below is from the CI run of commit e975b43 on a clean clone with an empty HOME (`.ci/run`, which ran `signoff run` on each configuration in `signoff/`), unless its row names another run, and the Run column names the bench. All five configurations ended in SIGNOFF PASS, with 49 of 49 rows and 7 of 7 planted faults for `signoff/vioshift.toml`. The commits after e975b43 change only documents, the perturbation runner and its test (`tests/tools/perturb.test`, 36 cases), and the locked limits of `signoff/vioshift.toml`, which now sample the skew drift at tt only and print it without samples at ss_cold and ff_hot; no bench, circuit or layout changed. The CI run of commit abc92da, which holds that change, again ended in SIGNOFF PASS on all five configurations, with 49 of 49 rows and 7 of 7 planted faults, and gave the same worst-corner figure as below in every row of these tables; the skew drift rows and the run time below come from it, and its tt figures were not compared one by one. Every transistor row simulates the drawn and extracted level-shifter core, delay lines, buffers and phase detector, and every kit logic cell inside the IP from the kit's own layout of that cell, extracted (`parasitics = "c"`). signoff's own table labels every row of `signoff/vioshift.toml` as met "on the schematic", because that configuration is of kind models. The model rows compare the real-number model in [model/](model/) with the transistors. Worst means the worst of the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and a figure with samples is the worst of its 10 fixed-seed mismatch samples. `signoff sim signoff/vioshift.toml BENCH --corner CORNER` repeats one bench at one corner. The [datasheet](doc/datasheet.rst) gives every corner.
 
 | Row | Limit | tt | Worst | Run | Status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below is from the CI run of commit e975b43 on a clean clone with an
 | skew_fall | at most 0.8 ns | 0.044 ns | 0.188 ns (ss_hot) | skew, 10 samples | met |
 | skew_untrimmed (stretch, printed) | none | 0.055 ns | 0.082 ns (ss_cold) | skew, 10 samples | printed |
 | skew_untrimmed_fall (project, stretch, printed) | none | 0.040 ns | 0.068 ns (ss_cold) | skew, 10 samples | printed |
-| skew_drift (stretch, printed) | none | 0.011 ns | 0.027 ns (ss_cold) | drift, 10 samples at tt, ss_cold, ff_hot | printed |
+| skew_drift, skew_drift_corners (stretch, printed) | none | 0.011 ns (10 samples) | 0.019 ns (ss_cold), 0.005 ns (ff_hot), without samples | drift, CI run of abc92da | printed |
 | pulse_10ns | 0 missed edges | 0 | 0 | pulse | met |
 | search_lsb | at most 1 LSB | 0 LSB | 0 LSB | search | met |
 | supply_current | at most 200 uA | 101.2 uA | tt only | supply | met |
@@ -107,30 +107,30 @@ Each drawn block's own configuration runs one row on the block alone at the five
 
 ## Run time
 
-The CI run of commit e975b43 took 5,617 s (93.6 minutes) of wall time on 8 cores, on a clean clone with an empty HOME, while two other ngspice runs of the perturbation target shared the machine: the block configurations about 3 minutes, the rows of `signoff/vioshift.toml` 5,088 s and its seven planted faults 436 s. The table gives the wall time of one run of each bench in that run, averaged over its runs, while signoff ran up to eight at once (each run is one ngspice thread), the number of runs, and their sum in minutes, 621 in all. Runs took longer than in the CI run before it (for example startup 585 s against 286 s), because the kit's logic cells are now simulated from their extracted layouts and the machine was shared.
+The CI run of commit abc92da took 3,290 s (54.8 minutes) of wall time on 8 cores, on a clean clone with an empty HOME and the locked limits beside it, with no other simulation on the machine: the rows of `signoff/vioshift.toml` 2,725 s, its seven planted faults 498 s, and the rest (the build, the tool tests and the four block configurations) about 67 s. The table gives the wall time of one run of each bench in that run, taken from the first and last file times of its run folder and averaged over its runs, while signoff ran up to eight at once (each run is one ngspice thread), the number of runs, and their sum in minutes, 319 in all. The CI run of e975b43 took 5,617 s and 621 run-minutes, with 30 drift runs and two other simulations sharing the machine.
 
 | Bench | Time per run | Runs | Minutes |
 |---|---|---|---|
-| skew | 191 s | 50 (10 samples) | 159 |
-| drift (three simulations a run) | 271 s | 30 (10 samples) | 136 |
-| startup | 585 s | 5 | 49 |
-| search | 574 s | 5 | 48 |
-| uvlo | 502 s | 5 | 42 |
-| minpulse | 480 s | 5 | 40 |
-| ring | 76 s | 20 | 25 |
-| function | 212 s | 5 | 18 |
-| cmti | 74 s | 12 | 15 |
-| reset | 54 s | 15 (10 samples at tt) | 14 |
-| interlock | 152 s | 5 | 13 |
-| follow | 749 s | 1 | 12 |
-| corepulse | 127 s | 5 | 11 |
-| dwell | 91 s | 5 | 8 |
-| model | 85 s | 5 | 7 |
-| delay | 61 s | 7 | 7 |
-| operation | 389 s | 1 | 6 |
-| pulse | 46 s | 7 | 5 |
-| flow | 277 s | 1 | 5 |
-| supply | 166 s | 1 | 3 |
+| skew | 107 s | 50 (10 samples) | 89 |
+| drift (three simulations a run) | 151 s | 12 (10 samples at tt) | 30 |
+| startup | 355 s | 5 | 30 |
+| search | 338 s | 5 | 28 |
+| uvlo | 317 s | 5 | 26 |
+| minpulse | 278 s | 5 | 23 |
+| ring | 52 s | 20 | 17 |
+| function | 135 s | 5 | 11 |
+| reset | 37 s | 15 (10 samples at tt) | 9 |
+| follow | 554 s | 1 | 9 |
+| interlock | 84 s | 5 | 7 |
+| corepulse | 81 s | 5 | 7 |
+| cmti | 34 s | 12 | 7 |
+| model | 56 s | 5 | 5 |
+| dwell | 55 s | 5 | 5 |
+| operation | 250 s | 1 | 4 |
+| delay | 33 s | 7 | 4 |
+| pulse | 27 s | 7 | 3 |
+| flow | 178 s | 1 | 3 |
+| supply | 110 s | 1 | 2 |
 
 This is over the aim of 25 minutes and the specification's 30, and it stands in [signoff/pending](signoff/pending) as `ci_time`. The planted minimum-width faults now rerun only the short corepulse deck, which took the fault check from 1,310 s to 436 s.
 
